@@ -1,0 +1,153 @@
+.subckt hakea_rowswitch vdd vret vcell boost block vss
+* Every gate sits on VDD and uses hv devices, because in retention each static node has one device off
+* with the full VDD across it (0.3/0.45 hv_pmos about 4 pA and 1/0.45 hv_nmos about 12 pA at ff, 85 C).
+
+* BLOCK INVERSION
+xbn blockb block vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+xbp blockb block vdd vdd sg13_hv_pmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+
+* REQUEST
+* boost comes from vddp, which is within 30 mV of VDD whenever block is low, so the hv_pmos below
+* stays off at a high boost and this NAND is the level shifter. blockb in the stack cuts the path
+* while a boost input floats during the vddp ramp.
+xrn1 request boost rs vss sg13_hv_nmos w=3u l=0.45u as=1.2p ad=1.2p ps=6.8u pd=6.8u
+xrn2 rs blockb vss vss sg13_hv_nmos w=3u l=0.45u as=1.2p ad=1.2p ps=6.8u pd=6.8u
+xrp1 request boost vdd vdd sg13_hv_pmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xrp2 request blockb vdd vdd sg13_hv_pmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+
+* BREAK-BEFORE-MAKE
+* pret (VRET switch off when high) rises before pdd falls, and pdd (VDD switch off when high) rises
+* before pret falls, because each NAND has the other's output in its stack. pdd takes boost directly
+* rather than an inverted request, which keeps a single slow hv_pmos rising edge (pret) in the path.
+xtn1 pret request ts vss sg13_hv_nmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xtn2 ts pdd vss vss sg13_hv_nmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xtp1 pret request vdd vdd sg13_hv_pmos w=6u l=0.45u as=2.4p ad=2.4p ps=12.8u pd=12.8u
+xtp2 pret pdd vdd vdd sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+* pdd drives the 10 um switch gate (about 30 fF), so its pull-down stack is wide
+xdn1 pdd pret ds1 vss sg13_hv_nmos w=6u l=0.45u as=2.4p ad=2.4p ps=12.8u pd=12.8u
+xdn2 ds1 boost ds2 vss sg13_hv_nmos w=6u l=0.45u as=2.4p ad=2.4p ps=12.8u pd=12.8u
+xdn3 ds2 blockb vss vss sg13_hv_nmos w=6u l=0.45u as=2.4p ad=2.4p ps=12.8u pd=12.8u
+xdp1 pdd boost vdd vdd sg13_hv_pmos w=3u l=0.45u as=1.2p ad=1.2p ps=6.8u pd=6.8u
+xdp2 pdd blockb vdd vdd sg13_hv_pmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xdp3 pdd pret vdd vdd sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+
+* SWITCHES
+* 10 um lifts the row (about 30 fF) from VRET to 90 % of VDD in about 0.4 ns at the slow corner. Off in
+* retention with 0.47 V across it, it leaks about 0.1 nA at ff, 85 C (tables/off_current.txt gives 18 pA/um
+* at 0.85 V).
+xvdd vcell pdd vdd vdd sg13_hv_pmos w=10u l=0.45u as=4p ad=4p ps=20.8u pd=20.8u
+* n-well on VDD, because vcell sits at VDD during a boost
+xvret vcell pret vret vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends hakea_rowswitch
+
+.subckt hakea_supply vdd vret vss vddp vcell0 vcell1 vcell2 vcell3 vcell4 vcell5 vcell6 vcell7 vcell8 vcell9 vcell10 vcell11 vcell12 vcell13 vcell14 vcell15 boost0 boost1 boost2 boost3 boost4 boost5 boost6 boost7 boost8 boost9 boost10 boost11 boost12 boost13 boost14 boost15 sleep gate clamp ready_core ret clampv porb ready
+
+* RETENTION LATCH
+* ret = gate & sleep | ret & sleep. hold (low while ret is held) also sits in the set NAND's stack, so once
+* ret is held a floating gate input draws no current and can no longer act.
+xhn1 hold ret hs vss sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+xhn2 hs sleep vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+xhp1 hold ret vdd vdd sg13_hv_pmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+xhp2 hold sleep vdd vdd sg13_hv_pmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+xsn1 setb gate ss1 vss sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+xsn2 ss1 sleep ss2 vss sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+xsn3 ss2 hold vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+xsp1 setb gate vdd vdd sg13_hv_pmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+xsp2 setb sleep vdd vdd sg13_hv_pmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+xsp3 setb hold vdd vdd sg13_hv_pmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+xln1 ret setb ls vss sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+xln2 ls hold vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+xlp1 ret setb vdd vdd sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+xlp2 ret hold vdd vdd sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+xrin retb ret vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+xrip retb ret vdd vdd sg13_hv_pmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+
+* HEADER
+* 640 um keeps the drop under 30 mV at 1 mA at typical (170 uA per 100 um at 30 mV). Off in retention it
+* leaks about 5.6 nA at ff, 85 C and 1.32 V (0.87 nA per 100 um), the largest share of the block.
+xhdr vddp hdrg vdd vdd sg13_hv_pmos w=640u l=0.45u as=256p ad=256p ps=1280.8u pd=1280.8u
+* The weak pull-down slews the header gate (about 1.5 pF), so vddp ramps over about 10 ns at typical
+* (26 ns at the slow corner) and the inrush into the vddp decoupling stays limited.
+xgn hdrg retb vss vss sg13_hv_nmos w=1.5u l=0.45u as=0.6p ad=0.6p ps=3.8u pd=3.8u
+xgp hdrg retb vdd vdd sg13_hv_pmos w=4u l=0.45u as=1.6p ad=1.6p ps=8.8u pd=8.8u
+* vddp discharge, so that vddp settles near ground in retention
+xdis vddp ret vss vss sg13_hv_nmos w=0.5u l=1u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+
+* VDDP DETECTOR
+* Schmitt trigger from vddp, rising trip 0.81 to 0.94 V and falling trip 0.32 to 0.64 V over the corners.
+* n2 and the feedback device n3 set the rising trip, p1 against the long p3 the falling one.
+xwp1 sp vddp vdd vdd sg13_hv_pmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+xwp2 bad vddp sp vdd sg13_hv_pmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xwp3 sp bad vss vdd sg13_hv_pmos w=0.3u l=2u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+xwn1 bad vddp sn vss sg13_hv_nmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xwn2 sn vddp vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xwn3 sn bad vdd vss sg13_hv_nmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xgdn good bad vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+xgdp good bad vdd vdd sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+
+* PORB DELAY
+* settle rises through a long, narrow pull-up into about 15 fF, which delays porb by about 8 ns at
+* typical (5 to 18 ns over the corners). A dip of vddp discharges it at once.
+xdln settle bad vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+xdlp settle bad vdd vdd sg13_hv_pmos w=0.3u l=0.7u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+xdlc settle vss cap_cmim w=3u l=3u
+xpn1 porbn good ps vss sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+xpn2 ps settle vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+xpp1 porbn good vdd vdd sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+xpp2 porbn settle vdd vdd sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+xpin porb porbn vss vss sg13_hv_nmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xpip porb porbn vdd vdd sg13_hv_pmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+
+* ROW BLOCK
+* block = ret | !porb, into 16 row inverters
+xkn1 block retb ks vss sg13_hv_nmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xkn2 ks porb vss vss sg13_hv_nmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xkp1 block retb vdd vdd sg13_hv_pmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xkp2 block porb vdd vdd sg13_hv_pmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+
+* CLAMP
+* clampv = ret | !porb | clamp. ret and porbn in the pull-up stack cut it while clamp floats.
+xcp1 cs1 ret vdd vdd sg13_hv_pmos w=1.5u l=0.45u as=0.6p ad=0.6p ps=3.8u pd=3.8u
+xcp2 cs2 porbn cs1 vdd sg13_hv_pmos w=1.5u l=0.45u as=0.6p ad=0.6p ps=3.8u pd=3.8u
+xcp3 clampn clamp cs2 vdd sg13_hv_pmos w=1.5u l=0.45u as=0.6p ad=0.6p ps=3.8u pd=3.8u
+xcn1 clampn ret vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xcn2 clampn porbn vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xcn3 clampn clamp vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+* drives 64 clamp gates and their wire, about 60 fF
+xcvn clampv clampn vss vss sg13_hv_nmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xcvp clampv clampn vdd vdd sg13_hv_pmos w=3u l=0.45u as=1.2p ad=1.2p ps=6.8u pd=6.8u
+
+* READY
+* ready = ready_core & porb & !ret, VDD level into 10 fF
+xyn1 readyn ready_core ys1 vss sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+xyn2 ys1 porb ys2 vss sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+xyn3 ys2 retb vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+xyp1 readyn ready_core vdd vdd sg13_hv_pmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+xyp2 readyn porb vdd vdd sg13_hv_pmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+xyp3 readyn retb vdd vdd sg13_hv_pmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+xyon ready readyn vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+xyop ready readyn vdd vdd sg13_hv_pmos w=1.5u l=0.45u as=0.6p ad=0.6p ps=3.8u pd=3.8u
+
+* VRET BLEEDER
+* 2.2 uA at typical, 1.2 to 3.2 uA over the corners, more than the 0.8 uA that reads return. Its gate is
+* vddp, so it is off in retention.
+xbleed vret vddp vss vss sg13_hv_nmos w=0.3u l=3u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+
+* ROW SWITCHES
+xrow0 vdd vret vcell0 boost0 block vss hakea_rowswitch
+xrow1 vdd vret vcell1 boost1 block vss hakea_rowswitch
+xrow2 vdd vret vcell2 boost2 block vss hakea_rowswitch
+xrow3 vdd vret vcell3 boost3 block vss hakea_rowswitch
+xrow4 vdd vret vcell4 boost4 block vss hakea_rowswitch
+xrow5 vdd vret vcell5 boost5 block vss hakea_rowswitch
+xrow6 vdd vret vcell6 boost6 block vss hakea_rowswitch
+xrow7 vdd vret vcell7 boost7 block vss hakea_rowswitch
+xrow8 vdd vret vcell8 boost8 block vss hakea_rowswitch
+xrow9 vdd vret vcell9 boost9 block vss hakea_rowswitch
+xrow10 vdd vret vcell10 boost10 block vss hakea_rowswitch
+xrow11 vdd vret vcell11 boost11 block vss hakea_rowswitch
+xrow12 vdd vret vcell12 boost12 block vss hakea_rowswitch
+xrow13 vdd vret vcell13 boost13 block vss hakea_rowswitch
+xrow14 vdd vret vcell14 boost14 block vss hakea_rowswitch
+xrow15 vdd vret vcell15 boost15 block vss hakea_rowswitch
+.ends hakea_supply

@@ -1,0 +1,139 @@
+.subckt hakea_wlgen vddp en trim0 trim1 trim2 trim3 vwl vss
+
+* ENABLE AND TRIM INVERTERS
+xeni enb en vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xenp enb en vddp vddp sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xt0n trimb0 trim0 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xt0p trimb0 trim0 vddp vddp sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xt1n trimb1 trim1 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xt1p trimb1 trim1 vddp vddp sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xt2n trimb2 trim2 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xt2p trimb2 trim2 vddp vddp sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xt3n trimb3 trim3 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xt3p trimb3 trim3 vddp vddp sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* TAP STRING
+* About 10 uA at 1.2 V, so every tap is a fixed fraction of vddp. A unit of 3.2 kohm gives 32 mV a
+* code at 1.2 V, and the bottom tap sits just above ground so code 0 lands near the follower's own VSG.
+xrtop vddp tap15 vss rppd w=0.5u l=136.9u
+xr15 tap15 tap14 vss rppd w=0.5u l=5.95u
+xr14 tap14 tap13 vss rppd w=0.5u l=5.95u
+xr13 tap13 tap12 vss rppd w=0.5u l=5.95u
+xr12 tap12 tap11 vss rppd w=0.5u l=5.95u
+xr11 tap11 tap10 vss rppd w=0.5u l=5.95u
+xr10 tap10 tap9 vss rppd w=0.5u l=5.95u
+xr9 tap9 tap8 vss rppd w=0.5u l=5.95u
+xr8 tap8 tap7 vss rppd w=0.5u l=5.95u
+xr7 tap7 tap6 vss rppd w=0.5u l=5.95u
+xr6 tap6 tap5 vss rppd w=0.5u l=5.95u
+xr5 tap5 tap4 vss rppd w=0.5u l=5.95u
+xr4 tap4 tap3 vss rppd w=0.5u l=5.95u
+xr3 tap3 tap2 vss rppd w=0.5u l=5.95u
+xr2 tap2 tap1 vss rppd w=0.5u l=5.95u
+xr1 tap1 tap0 vss rppd w=0.5u l=5.95u
+xrbot tap0 foot vss rppd w=0.5u l=2.65u
+* 2 um keeps the switch under 1 kohm, a few mV at the bottom tap
+xsws foot en vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* TAP SELECT, LEVEL 0
+* Taps near mid-rail leave both halves of each gate weak at ss and -40 C. At 1 um the four in series
+* settle the top code in 76 ns at ss and -40 C, against 140 ns at 0.3 um.
+xs0an l0a0 trimb0 tap0 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs0ap l0a0 trim0 tap0 vddp sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs0bn l0a0 trim0 tap1 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs0bp l0a0 trimb0 tap1 vddp sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs1an l0a1 trimb0 tap2 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs1ap l0a1 trim0 tap2 vddp sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs1bn l0a1 trim0 tap3 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs1bp l0a1 trimb0 tap3 vddp sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs2an l0a2 trimb0 tap4 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs2ap l0a2 trim0 tap4 vddp sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs2bn l0a2 trim0 tap5 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs2bp l0a2 trimb0 tap5 vddp sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs3an l0a3 trimb0 tap6 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs3ap l0a3 trim0 tap6 vddp sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs3bn l0a3 trim0 tap7 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs3bp l0a3 trimb0 tap7 vddp sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs4an l0a4 trimb0 tap8 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs4ap l0a4 trim0 tap8 vddp sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs4bn l0a4 trim0 tap9 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs4bp l0a4 trimb0 tap9 vddp sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs5an l0a5 trimb0 tap10 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs5ap l0a5 trim0 tap10 vddp sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs5bn l0a5 trim0 tap11 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs5bp l0a5 trimb0 tap11 vddp sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs6an l0a6 trimb0 tap12 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs6ap l0a6 trim0 tap12 vddp sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs6bn l0a6 trim0 tap13 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs6bp l0a6 trimb0 tap13 vddp sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs7an l0a7 trimb0 tap14 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs7ap l0a7 trim0 tap14 vddp sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs7bn l0a7 trim0 tap15 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs7bp l0a7 trimb0 tap15 vddp sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* TAP SELECT, LEVEL 1
+xs8an l1a0 trimb1 l0a0 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs8ap l1a0 trim1 l0a0 vddp sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs8bn l1a0 trim1 l0a1 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs8bp l1a0 trimb1 l0a1 vddp sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs9an l1a1 trimb1 l0a2 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs9ap l1a1 trim1 l0a2 vddp sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs9bn l1a1 trim1 l0a3 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs9bp l1a1 trimb1 l0a3 vddp sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs10an l1a2 trimb1 l0a4 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs10ap l1a2 trim1 l0a4 vddp sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs10bn l1a2 trim1 l0a5 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs10bp l1a2 trimb1 l0a5 vddp sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs11an l1a3 trimb1 l0a6 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs11ap l1a3 trim1 l0a6 vddp sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs11bn l1a3 trim1 l0a7 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs11bp l1a3 trimb1 l0a7 vddp sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* TAP SELECT, LEVELS 2 AND 3
+xs12an l2a0 trimb2 l1a0 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs12ap l2a0 trim2 l1a0 vddp sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs12bn l2a0 trim2 l1a1 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs12bp l2a0 trimb2 l1a1 vddp sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs13an l2a1 trimb2 l1a2 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs13ap l2a1 trim2 l1a2 vddp sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs13bn l2a1 trim2 l1a3 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs13bp l2a1 trimb2 l1a3 vddp sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs14an sel trimb3 l2a0 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs14ap sel trim3 l2a0 vddp sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs14bn sel trim3 l2a1 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs14bp sel trimb3 l2a1 vddp sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* BIAS REFERENCE
+* 3 uA through 233 kohm. The diode's gate is pulled to vddp while en is low, so every mirror is off.
+xmref pbias pbias vddp vddp sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmrefoff pbias en vddp vddp sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrref pbias reffoot vss rppd w=0.5u l=453u
+xswr reffoot en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* FOLLOWER AND ITS BIAS
+* Bias is three times the reference, 9 uA. Wide enough to run near weak inversion, so it stays
+* saturated with the 0.15 V left at the top code at ss and VDDP 1.08 V.
+xmbias vwl pbias vddp vddp sg13_lv_pmos w=12u l=1u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+* Follower: 16 um at 0.56 uA/um runs at gm/ID about 20 (tables/gmid.txt, 0.25 um), VSG near 0.40 V at
+* typical, with its n-well on vwl so the body effect does not move the floor.
+xmfol sense sel vwl vwl sg13_lv_pmos w=16u l=0.25u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+
+* START-UP CHARGER
+* The bias alone would take about 200 ns to lift 2.5 pF. While the follower carries less than a third of
+* the bias, vwl is still below its level, so x stays high and the charger adds about 40 uA.
+xmsense sense sense vss vss sg13_lv_nmos w=3u l=1u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xmmirror x sense vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmthresh x pbias vddp vddp sg13_lv_pmos w=1.4u l=1u as=0.476p ad=0.476p ps=3.48u pd=3.48u
+xmxset x en vddp vddp sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xkn1 kickb x kmid vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xkn2 kmid en vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xkp1 kickb x vddp vddp sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xkp2 kickb en vddp vddp sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmkick vwl kickb vddp vddp sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* OUTPUT
+* 2.5 pF holds the dip to 16 mV at the top code while a wordline of about 55 fF (cells, wire, driver)
+* charges from it.
+xcwl vwl vss cap_cmim w=41u l=41u
+xmoff vwl enb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends

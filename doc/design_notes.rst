@@ -1,0 +1,61 @@
+Design notes
+============
+
+Failures met while building the first cut, each with its cause and the fix. Figures name the bench and corner that
+showed them.
+
+Cell and array
+--------------
+
+- **Low node above 80 mV at sf with a 0.5/0.45 pull-up.** The hold bench (sf, 200 samples) found 2 low nodes above
+  the limit, 108 mV worst, because the pull-up's off current at sf and 85 C came within a factor of a few of the access
+  device's. The pull-up is now 1.0/0.8, which keeps its on current (6.5 against 6.6 uA at 1.2 V) and leaks about a
+  third as much. Worst case 26 mV in 200 samples at sf.
+- **Low node above 80 mV at the slow corner.** At -40 C the access device's off current at 50 mV is about 0.3 fA, less
+  than the fixed 1e-15 S drain-source conductance that the kit's PSP103 build adds to every device (its ``GMIN``
+  define, untouched by ``.option gmin``). The pull-up's share of it, about 0.7 fA from VCELL, lifts the low node to 106
+  to 216 mV (hold, slow, 5 samples). A wider or longer access device would break the retention-leakage row at ff. Not
+  fixed; the row stays open with this analysis.
+- **Butterfly collapsed at code 8.** At 0.69 V on the wordline the 0.3/0.13 access device outdrives the pull-up about
+  ten times with grounded bitlines, so the read noise margin was about zero at every corner (read_margin, typical, 200
+  samples, mean -14 mV). The typical code is now 3 (0.53 V), which gives 80 mV at SAE in 2 ns (readpath, typical).
+
+Supply block
+------------
+
+- **Boost too slow.** Three HV gates in series, each with a slow HV PMOS rising edge, gave 1.7 ns from BOOST to 90 % of
+  VCELL. BOOST now enters a 3-input NAND that drives the VDD switch's gate, with a wider VRET-switch pull-up and a
+  10 um switch: 1.1 ns at typical and 2.0 ns at slow, still over the 0.5 ns budget.
+- **PORB 38 ns after VDDP was good.** The 0.3/4 delay pull-up was too weak. With 0.3/0.7 the delay is 4.8 to 18 ns
+  over the corners.
+- **Operating point failed at -40 C in the supply bench,** so RET never set and VDDP was up from the start. The bench
+  now starts from a full retention state given by ``.ic`` with ``uic``.
+- **Hold bench kicked at the first step with ``uic``.** The low node jumped to 0.58 V and never recovered at cold. The
+  hold bench now takes a normal operating point with ``.ic``.
+
+Whole macro and benches
+-----------------------
+
+- **Retention current of a half-initialized array.** The first retention run wrote only two words and gave 881 pA per
+  bit, most of it through the cells' n-wells. A cell that was never written starts with both nodes at ground and,
+  with no mismatch, settles half-way (both nodes near 0.78 V) with both pull-ups on. Initial conditions at time zero
+  do not help, because the high node discharges into VCELL while VRET ramps. The bench now writes every word before
+  SLEEP, and gives 617 pA per bit (fast).
+- **Retention current over budget.** Of the 158 nA at fast, about 95 nA is the access devices' off current and about
+  45 nA is gate leakage of the LV clamp devices, whose gates sit at VDD in retention (about 0.37 nA per um of width at
+  ff and 85 C). Thick-oxide clamps are the planned fix.
+- **Co-simulated logic made the pattern slower.** ngspice cuts the truncation tolerance from 7 to 1 whenever XSPICE
+  devices are present, which more than doubled the time points, and the co-simulated pattern also stopped with
+  "timestep too small" at the slow corner. The pattern keeps the logic as transistors.
+- **"Timestep too small" at fs.** The pattern at fs stops 964 ns in, during the reads, with the trouble at node vdd.
+  Not fixed yet.
+
+- **Whole-macro transient at 4.5 minutes per 40 ns.** ngspice caps the internal step at TSTEP when no TMAX is given,
+  and the decks asked for 20 ps. With a 100 to 200 ps cap the step follows the truncation error, and the first 40 ns
+  took 41 s.
+- **A failed measure read as a pass.** A ``meas`` that fails in a control section keeps the vector's old value, so a
+  deck whose samples fell outside the run still printed ``read_errors = 0``. Every sample now starts at -1, is counted
+  if it stays there, and the figures are withheld when any measure failed.
+- **Yosys write_spice gave the wrong pin order.** It takes the port order of the Liberty cells (``CLK D Q RESET_B``)
+  and leaves out the supplies, while the kit's SPICE cells are ``Q CLK D RESET_B VDD VSS``. The logic netlist is
+  written by ``scripts/netlist_spice.py`` in the kit's SPICE order instead.

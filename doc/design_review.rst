@@ -1,0 +1,129 @@
+Design review
+=============
+
+The plan was reviewed twice before any circuit existed. The first review hunted ordinary-operation failures (O),
+limits and mode changes (L) and budget errors (B), and its fixes were in the plan before the first block was drawn.
+The second review (cases R1 to R5) read the plan against the specification. Every estimate in both reviews was a hand
+calculation, and the runs named below replace them as the blocks come in.
+
+A case is covered only where the named run exists and is part of ``make check``. "Not yet run" means the bench or
+part does not exist yet, and the case stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 10 30 16
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - O1
+     - A read of a 1 at ss and -40 C with the access device near threshold. The bitline is its source, so the read
+       current falls e-fold every 20 mV of bitline swing and the access takes about twice the 5 ns allowed.
+     - fatal
+     - The access device runs in moderate inversion at the die's code, the pull-ups are widened to hold the stronger
+       read, and the sensed swing is 40 mV.
+     - read_access (access bench, slow corner at -40 and 85 C)
+   * - O2
+     - A replica bitline rises only logarithmically at -40 C, so a gate-type detector never fires SAE.
+     - fatal
+     - SAE comes from a fixed delay in the decoder, set for the weakest cell at the slow corner. No replica column.
+     - access and pattern benches
+   * - O3
+     - A PMOS follower with its tap at ground cannot go below its own VSG, where every code disturbs at fs.
+     - fatal at fs
+     - LV PMOS follower with its n-well on its source, working in weak to moderate inversion.
+     - wlrange bench (floor and top at the corner run); trim_window not yet run
+   * - O4
+     - With SAE timed to the nominal cell, a -3 sigma cell gives about 14 mV at SAE against 8 mV of sense offset.
+     - serious
+     - The read is budgeted at the -3 sigma cell, 40 mV at SAE on 27 fF, with the StrongARM offset at most 5 mV.
+     - readpath bench (nominal); the mismatch run at the SAE instant is not yet run
+   * - O5, L2
+     - Each boosted row returns charge into VRET, which a source-only regulator cannot take.
+     - serious
+     - A bleeder of about 2 uA from VRET to ground while VDDP is up. Every whole-macro bench feeds VRET from a
+       source-only model.
+     - read_power and pattern benches (source-only VRET)
+   * - L1
+     - One underdrive level for reads and writes leaves too few codes at sf.
+     - serious
+     - Writes drive the wordline to the full VDDP through a second pull-up, and the trim serves reads only.
+     - function_corners; the write-margin run with mismatch is not yet run
+   * - L3
+     - CLK stopped right after SLEEP rises keeps the periphery powered.
+     - serious
+     - The pin table requires 8 clock cycles after each edge of SLEEP. With CLK stopped the macro idles and keeps its data.
+     - not yet run
+   * - L4
+     - SLEEP withdrawn during power-down or at the edge that raises GATE leaves READY low.
+     - serious
+     - Abort paths in the sequencer and a set-dominant RET.
+     - logic_bench (withdrawal at every cycle of a power-down); whole-macro run not yet run
+   * - L5
+     - Long runs of writes to one column at ff and 85 C pump the other cells' low nodes through the raised bitline.
+     - serious as a hazard
+     - The 1 bitline is raised only while the wordline is high.
+     - not yet run
+   * - B1
+     - At ss and -40 C one code must cover a 15 to 45 times spread of read current.
+     - fatal
+     - The cell is sized from sigma of Vt, the read budgeted at -3 sigma and the disturb at +3 sigma.
+     - read_margin (200 samples at five corners)
+   * - B2
+     - Access off current at ff and 85 C may alone exceed the retention budget.
+     - serious
+     - No replica column. The device tables give the off current first.
+     - retention_leakage; ``make tables``
+   * - B3
+     - The hold ratio at sf and 85 C may fall below 7.
+     - serious
+     - The hold ratio at 2.6 sigma is a sizing limit.
+     - hold_low_node (200 samples at five corners)
+   * - B4
+     - Whole-macro runs and a full trim sweep overrun the CI budget.
+     - serious
+     - Run counts per bench, a trim that steps out from the model's code, and the pattern deck timed at the slow
+       corner before its allowance is set.
+     - CI time in each closing record
+   * - B5
+     - The sensed node carries more than the bitline, about 25 to 28 fF.
+     - serious
+     - The sensed node is budgeted at 27 fF.
+     - sensecap bench
+   * - R1
+     - At wake-up RET clears at once, and the clamps, the boost-off hold and READY-low would then come from
+       ``hakea_ctrl`` while its supply is still ramping. A wordline could rise and flip a retained cell.
+     - serious
+     - The always-on gates force the clamps on, every boost switch off, every VRET switch on and READY low while
+       RET is high or PORB is low. Control passes to the logic only after PORB releases.
+     - supply bench (VDDP ramp with undefined logic outputs)
+   * - R2
+     - SLEEP withdrawn close to the edge that raises GATE leaves the sequencer in its gated state with no reset to
+       leave it.
+     - serious
+     - In the gated state a synchronized low SLEEP drops GATE, re-enables the generator and reruns the settling
+       count, without waiting for PORB.
+     - logic_bench
+   * - R3
+     - After an aborted power-down the wake count of 3 cycles is shorter than the generator's 100 ns settling time.
+     - serious
+     - A separate count of 5 cycles whenever the generator is re-enabled without a reset.
+     - logic_bench (cycles from generator enable to READY)
+   * - R4
+     - A TRIM change late in the wake-up leaves the generator settling to the old code at the first read.
+     - serious
+     - TRIM must be valid and static from before SLEEP falls until READY has fallen for the next power-down, and at
+       first power-up from before VDD is good (pin table).
+     - a rule for the user; no bench changes TRIM
+   * - R5
+     - No configuration gates DRC and LVS of the drawn periphery, so a faulty layout could pass every row.
+     - serious
+     - A configuration of kind analog for the drawn two-column periphery, with DRC, LVS, extracted simulation and a
+       planted layout fault, feeding the access bench from the same extracted netlist.
+     - not yet built (no layout exists)
+
+The first review found these sound: the wake-up sum, the read power, the isolation gates with RET forcing,
+break-before-make switches with n-wells at VDD, the StrongARM offset for a 2/0.3 pair, the boost switches' leakage and
+the reason that standard-cell logic cannot stay powered in retention.
