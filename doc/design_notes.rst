@@ -47,8 +47,12 @@ Whole macro and benches
 - **Co-simulated logic made the pattern slower.** ngspice cuts the truncation tolerance from 7 to 1 whenever XSPICE
   devices are present, which more than doubled the time points, and the co-simulated pattern also stopped with
   "timestep too small" at the slow corner. The pattern keeps the logic as transistors.
-- **"Timestep too small" at fs.** The pattern at fs stops 964 ns in, during the reads, with the trouble at node vdd.
-  Not fixed yet.
+- **The pattern takes about 70 minutes.** The whole macro is 4,465 PSP devices, and every model evaluation costs
+  about 6 us, so one Newton iteration takes some 26 ms. The 2.8 us pattern at typical ran for 70 minutes with four
+  other runs beside it, and 67 minutes at slow in CI, far past the 15 minutes that the plan allowed. The bench has a
+  120-minute allowance, and one CI run took 70 minutes and 6.7 CPU-hours.
+- **"Timestep too small" at fs and fast.** The pattern stops 964 ns in at fs and 2343 ns in at fast, during the
+  reads, with the trouble at node vdd. Not fixed yet.
 
 - **Whole-macro transient at 4.5 minutes per 40 ns.** ngspice caps the internal step at TSTEP when no TMAX is given,
   and the decks asked for 20 ps. With a 100 to 200 ps cap the step follows the truncation error, and the first 40 ns

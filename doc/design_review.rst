@@ -24,7 +24,7 @@ part does not exist yet, and the case stands in ``signoff/pending``.
      - fatal
      - The access device runs in moderate inversion at the die's code, the pull-ups are widened to hold the stronger
        read, and the sensed swing is 40 mV.
-     - read_access (access bench, slow corner at -40 and 85 C)
+     - read_access (access bench, slow corner at -40 and 85 C), still open
    * - O2
      - A replica bitline rises only logarithmically at -40 C, so a gate-type detector never fires SAE.
      - fatal
@@ -34,7 +34,7 @@ part does not exist yet, and the case stands in ``signoff/pending``.
      - A PMOS follower with its tap at ground cannot go below its own VSG, where every code disturbs at fs.
      - fatal at fs
      - LV PMOS follower with its n-well on its source, working in weak to moderate inversion.
-     - wlrange bench (floor and top at the corner run); trim_window not yet run
+     - wlrange bench (floor and top at the corner run) and wlgen_step; trim_window not yet run
    * - O4
      - With SAE timed to the nominal cell, a -3 sigma cell gives about 14 mV at SAE against 8 mV of sense offset.
      - serious
@@ -70,17 +70,17 @@ part does not exist yet, and the case stands in ``signoff/pending``.
      - At ss and -40 C one code must cover a 15 to 45 times spread of read current.
      - fatal
      - The cell is sized from sigma of Vt, the read budgeted at -3 sigma and the disturb at +3 sigma.
-     - read_margin (200 samples at five corners)
+     - read_margin (200 samples at five corners), still open
    * - B2
      - Access off current at ff and 85 C may alone exceed the retention budget.
      - serious
      - No replica column. The device tables give the off current first.
-     - retention_leakage; ``make tables``
+     - retention_leakage, still open; ``make tables``
    * - B3
      - The hold ratio at sf and 85 C may fall below 7.
      - serious
      - The hold ratio at 2.6 sigma is a sizing limit.
-     - hold_low_node (200 samples at five corners)
+     - hold_low_node (200 samples at five corners), still open at the slow corner
    * - B4
      - Whole-macro runs and a full trim sweep overrun the CI budget.
      - serious
@@ -98,7 +98,7 @@ part does not exist yet, and the case stands in ``signoff/pending``.
      - serious
      - The always-on gates force the clamps on, every boost switch off, every VRET switch on and READY low while
        RET is high or PORB is low. Control passes to the logic only after PORB releases.
-     - supply bench (VDDP ramp with undefined logic outputs)
+     - wake_clamps_held and wake_ready_low (supply bench, VDDP ramp with undefined logic outputs, five corners)
    * - R2
      - SLEEP withdrawn close to the edge that raises GATE leaves the sequencer in its gated state with no reset to
        leave it.

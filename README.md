@@ -35,17 +35,17 @@ only a few thick-oxide gates on VDD stay powered.
 ## Results
 
 Every figure below is from the schematic (transistors with junction areas and estimated wire loads), from
-`signoff sim signoff/hakea.toml BENCH --corner CORNER` on this revision, with the die's code 3 at every corner. The
+`signoff run signoff/hakea.toml` (the CI run of this revision), with the die's code 3 at every corner. The
 specification's limits are in `signoff/hakea.limits.toml`; the rows still open are listed with their reasons in
 `signoff/pending`.
 
 | Row | Limit | Figure | Corner of the run | Status |
 |---|---|---|---|---|
-| function_typical (pattern.bit_errors) | 0 | printed by `make check` (one run takes about an hour) | typical | see `signoff/pending` |
-| function_corners (pattern.bit_errors) | 0 | no figure at fs: ngspice stops 964 ns into the run | every corner | open |
+| function_typical (pattern.bit_errors) | 0 | 0 bit errors | typical | met |
+| function_corners (pattern.bit_errors) | 0 | 0 bit errors at typical, slow and sf; no figure at fast and fs, where ngspice stops part-way | every corner | open |
 | read_access (access.t_access_ns) | 5 ns | 5.04 ns at -40 C, 5.84 ns at 85 C | slow | open |
-| read_margin (read_margin.rnm_mv, sigma/mean) | 0.2 | 0.16 at typical, 1.03 at fs (5 samples each) | typical, fs | open |
-| hold_low_node (hold.v_low_mv) | 80 mV | 26 mV worst of 200 at sf; 106 to 216 mV at slow (5 samples) | sf, slow | open |
+| read_margin (read_margin.rnm_mv, sigma/mean) | 0.2 | 0.20 typical, 0.28 slow, 0.18 fast, 0.11 sf, 2.10 fs (mean -11.6 mV), 200 samples each | every corner | open |
+| hold_low_node (hold.v_low_mv) | 80 mV | 26 mV worst at sf, 1.4 mV at fs; up to 228 mV at slow (200 samples each) | every corner | open |
 | retention_leakage (retention.i_per_bit_pa) | 500 pA | 617 pA (99 nA from VRET, 58 nA from VDD) | fast | open |
 | wake_up (wakeup.t_wake_ns) | 200 ns | 155 ns | slow | met |
 | read_power (read_power.p_uw) | 250 uW | 165 uW | typical | met |
