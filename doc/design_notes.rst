@@ -33,6 +33,41 @@ Supply block
 - **Hold bench kicked at the first step with ``uic``.** The low node jumped to 0.58 V and never recovered at cold. The
   hold bench now takes a normal operating point with ``.ic``.
 
+Generator and decoder
+---------------------
+
+- **Generator droop of 19.9 mV with 1.5 pF.** The wordline with its driver's junctions and gate coupling is 45 to
+  55 fF, not 36 fF. The cap_cmim is now 2.5 pF: 6 to 9 mV over the corners (wlgen).
+- **Generator settling of 150 to 200 ns on the bias alone.** A start-up charger of about 40 uA now stays on while the
+  follower carries less than a third of its bias, sensed through an NMOS mirror: 17 to 36 ns (wlgen, five corners).
+- **Top code settling in 139 ns at slow.** The 0.3 um pass gates of the tap tree are weak at mid-rail. At 1 um the top
+  code settles in 76 ns.
+- **Wordline rise of 0.74 ns at typical.** The read PMOS sits in a well on VDDP, so its body effect leaves little
+  overdrive at the low codes. An 8 um NMOS pass device beside it gives 0.18 ns at typical and 0.49 ns at slow (code 3).
+- **A wrongly-on read path held the wordline at 0.56 V against the clamp at sf.** The NMOS pass device outdrove the
+  3 um clamp. CLAMPV now also turns off the NMOS's gate, and the clamp is 4 um.
+- **First decoder far too slow** (boost 1.59 ns, SAE 5.4 ns at typical). The 0.5 um timer stages and the gate depth
+  were to blame. Predecode is now one gate from the registers, row and parity are decoded before the clock, and the
+  delay chains were retuned: boost 1.05 ns and SAE 3.9 ns at slow (decoder).
+- **Spurious boost when CLAMPV fell with CLK high and RD high.** The decoder bench now releases CLAMPV with CLK low.
+  In the macro CLAMP falls just after a rising edge, with CLK high, but RD and WR are low on that edge because a
+  request is only registered once READY is high. Not yet shown in a whole-macro run.
+
+Read path
+---------
+
+- **Read margin spread.** At 200 samples sigma of the margin is 24 to 40 mV, so sigma/mean is 0.28 at slow and 2.1 at
+  fs with one code. A wider pull-up raised the nominal margin at fs (58 to 127 mV at 0.55 V with 1 um) but costs hold
+  ratio. Not fixed; per-corner codes and a generator that does not rise at cold come first.
+- **The generator's level rises at cold** (code 4: 0.560 V at typical, 0.619 V at slow, 0.599 V at fs). It helps the
+  slow read and hurts fs. Not fixed.
+- **Row boost slow.** VCELL reaches 90 % 1.1 ns after BOOST at typical and 2.0 ns at slow against 0.5 ns, because every
+  gate of the row switch is thick-oxide on VDD. Not fixed; it is part of the read_access miss.
+- **SAE to DOUT 0.8 to 0.9 ns at slow** against 0.7 ns. The StrongARM takes about 350 ps to resolve 40 mV at -40 C.
+  Wider latch and output devices gained 30 ps only.
+- **Kickback.** SAE lifts both sensed nodes by about 170 mV in common mode at slow. The differential is kept (43 to
+  44 mV, readpath).
+
 Whole macro and benches
 -----------------------
 
@@ -53,7 +88,6 @@ Whole macro and benches
   120-minute allowance, and one CI run took 70 minutes and 6.7 CPU-hours.
 - **"Timestep too small" at fs and fast.** The pattern stops 964 ns in at fs and 2343 ns in at fast, during the
   reads, with the trouble at node vdd. Not fixed yet.
-
 - **Whole-macro transient at 4.5 minutes per 40 ns.** ngspice caps the internal step at TSTEP when no TMAX is given,
   and the decks asked for 20 ps. With a 100 to 200 ps cap the step follows the truncation error, and the first 40 ns
   took 41 s.

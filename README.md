@@ -35,8 +35,8 @@ only a few thick-oxide gates on VDD stay powered.
 ## Results
 
 Every figure below is from the schematic (transistors with junction areas and estimated wire loads), from
-`signoff run signoff/hakea.toml` (the CI run of this revision), with the die's code 3 at every corner. The
-specification's limits are in `signoff/hakea.limits.toml`; the rows still open are listed with their reasons in
+one whole `signoff run signoff/hakea.toml` (`make check` in CI on a clean clone), with the die's code 3 at every
+corner. The specification's limits are in `signoff/hakea.limits.toml`; the rows still open are listed with their reasons in
 `signoff/pending`.
 
 | Row | Limit | Figure | Corner of the run | Status |
