@@ -28,6 +28,8 @@ Supply block
   10 um switch: 1.1 ns at typical and 2.0 ns at slow, still over the 0.5 ns budget.
 - **PORB 38 ns after VDDP was good.** The 0.3/4 delay pull-up was too weak. With 0.3/0.7 the delay is 4.8 to 18 ns
   over the corners.
+- **PORB's falling trip is low at cold.** The VDDP detector trips at 0.32 V falling at -40 C (0.64 V at the other
+  end), so a dip of VDDP to 0.5 V at cold would not reset the logic. Not fixed.
 - **Operating point failed at -40 C in the supply bench,** so RET never set and VDDP was up from the start. The bench
   now starts from a full retention state given by ``.ic`` with ``uic``.
 - **Hold bench kicked at the first step with ``uic``.** The low node jumped to 0.58 V and never recovered at cold. The
