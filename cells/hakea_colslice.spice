@@ -8,11 +8,13 @@ xpd1 bl1 pdis1 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u 
 xpdb1 blb1 pdis1 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * RETENTION CLAMPS
-* minimum size, they only sink the idle column's leakage (16 x 0.43 nA at ff, tables/off_current.txt)
-xcl0 bl0 clampv vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xclb0 blb0 clampv vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcl1 bl1 clampv vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xclb1 blb1 clampv vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* Thick oxide, because clampv sits at VDD through the whole of retention and a thin gate leaks there
+* (about 0.37 nA per um at ff and 85 C). They only sink the idle column's leakage (16 x 0.43 nA at ff,
+* tables/off_current.txt), so the smallest hv device serves.
+xcl0 bl0 clampv vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+xclb0 blb0 clampv vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+xcl1 bl1 clampv vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+xclb1 blb1 clampv vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
 
 * COLUMN SELECT
 xci0n cselb0 csel0 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
