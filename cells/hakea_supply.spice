@@ -73,6 +73,15 @@ xgp hdrg retb vdd vdd sg13_hv_pmos w=4u l=0.45u as=1.6p ad=1.6p ps=8.8u pd=8.8u
 * vddp discharge, so that vddp settles near ground in retention
 xdis vddp ret vss vss sg13_hv_nmos w=0.5u l=1u as=0.2p ad=0.2p ps=1.8u pd=1.8u
 
+* VDDP DECOUPLING
+* The header alone, at about 30 ohm, cannot feed the charge that a clock edge of the logic or a read
+* draws in a few hundred ps, so vddp carries 10 pF of MIM over the periphery. Without it vddp also had
+* no charge store of its own during the ramp, and the transient solver lost convergence there.
+xdecap1 vddp vss cap_cmim w=41u l=41u
+xdecap2 vddp vss cap_cmim w=41u l=41u
+xdecap3 vddp vss cap_cmim w=41u l=41u
+xdecap4 vddp vss cap_cmim w=41u l=41u
+
 * VDDP DETECTOR
 * Schmitt trigger from vddp, rising trip 0.81 to 0.94 V and falling trip 0.32 to 0.64 V over the corners.
 * n2 and the feedback device n3 set the rising trip, p1 against the long p3 the falling one.
