@@ -69,7 +69,4 @@ xwpb sblb w0b vddp vddp sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=
 xwn sbl w0 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xwnb sblb w1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* WIRING
-xwsbl sbl vss cparasitic c=1f
-xwsblb sblb vss cparasitic c=1f
 .ends

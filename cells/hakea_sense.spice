@@ -47,6 +47,4 @@ xbpb holdb hold holdbp vddp sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2
 xon dout holdb vss vss sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 xop dout holdb vddp vddp sg13_lv_pmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u
 
-* WIRING
-xwdout dout vss cparasitic c=1f
 .ends

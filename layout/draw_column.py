@@ -1,0 +1,357 @@
+#!/usr/bin/env python3
+"""Draw the column slice and the sense amplifier of hakea-retain for IHP SG13G2, and a two-column periphery."""
+
+import sys
+from pathlib import Path
+
+import gdstk
+
+# LAYERS (GDS number, datatype)
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+METAL2 = (10, 0)
+VIA1 = (19, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+VIA4 = (66, 0)
+METAL5 = (67, 0)
+STACK = [(VIA2, METAL3), (VIA3, METAL4), (VIA4, METAL5)]
+SENSED_LEVEL, OTHER_LEVEL = 3, 2
+NWELL = (31, 0)
+PSD = (14, 0)
+THICKGATEOX = (44, 0)
+TEXT = 25
+
+# PITCH
+COLUMN_PITCH = 3.2  # estimated 4T cell width, see the design notes
+WIDTH = 2 * COLUMN_PITCH
+SLOT_PITCH = COLUMN_PITCH / 7  # Metal3 spines, seven a column
+SLOTS = [round((0.5 + k) * SLOT_PITCH / 0.005) * 0.005 for k in range(14)]
+
+# DEVICE RULES
+CONTACT = 0.16
+END = 0.34  # contact with 0.07 of active outside and 0.11 to the gate
+MIDDLE = 0.38
+STUB = 0.21  # Metal1 that encloses a 0.19 via by 0.01
+PAD_REACH = 0.145  # via half width and the 0.05 end cap
+DEVICE_GAP = 0.21
+TAP_GAP = 0.4
+TRACK_PITCH = 0.41
+
+
+def box(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+
+def contact(cell, x, y):
+    h = CONTACT / 2
+    box(cell, CONT, x - h, y - h, x + h, y + h)
+
+
+def device_length(item):
+    if item[0] == "tap":
+        return 0.3
+    _, _, w, l, nets = item
+    fingers = len(nets) // 2
+    return 2 * END + fingers * l + (fingers - 1) * MIDDLE
+
+
+def transistor(cell, x, y, model, w, l, nets):
+    """Fingers left to right: nets alternate diffusion, gate, diffusion. Returns the terminals."""
+    fingers = len(nets) // 2
+    length = 2 * END + fingers * l + (fingers - 1) * MIDDLE
+    box(cell, ACTIV, x, y, x + length, y + w)
+    count = max(1, int((w - 0.14 + 0.18) / 0.34 + 1e-6))
+    span = count * CONTACT + (count - 1) * 0.18
+    first = y + (w - span) / 2 + CONTACT / 2
+    terminals = []
+    for index, net in enumerate(nets):
+        if index % 2 == 0:
+            finger = index // 2
+            cx = x + 0.15 if finger == 0 else x + END + finger * l + (finger - 1) * MIDDLE + 0.19
+            for k in range(count):
+                contact(cell, cx, first + k * 0.34)
+            terminals.append(("down", cx, net, first + (count - 1) * 0.34 + CONTACT / 2 + 0.05))
+        else:
+            left = x + END + (index // 2) * (l + MIDDLE)
+            gx = left + l / 2
+            half = max(0.15, l / 2)
+            box(cell, GATPOLY, left, y - 0.18, left + l, y + w + 0.25)
+            box(cell, GATPOLY, gx - half, y + w + 0.18, gx + half, y + w + 0.48)
+            contact(cell, gx, y + w + 0.33)
+            terminals.append(("up", gx, net, y + w + 0.20))
+    if model == "p":
+        box(cell, PSD, x - 0.18, y - 0.3, x + length + 0.18, y + w + 0.3)
+    return terminals
+
+
+def tap(cell, x, y, kind, height, net):
+    box(cell, ACTIV, x, y, x + 0.3, y + height)
+    count = max(1, int((height - 0.14 + 0.18) / 0.34 + 1e-6))
+    span = count * CONTACT + (count - 1) * 0.18
+    first = y + (height - span) / 2 + CONTACT / 2
+    for k in range(count):
+        contact(cell, x + 0.15, first + k * 0.34)
+    if kind == "ptap":
+        box(cell, PSD, x - 0.1, y - 0.1, x + 0.4, y + height + 0.1)
+    return [("down", x + 0.15, net, first + (count - 1) * 0.34 + CONTACT / 2 + 0.05)]
+
+
+def draw_row(cell, y, items):
+    """Pack a row's devices about the middle of the leaf."""
+    gaps = [TAP_GAP if "tap" in (a[0], b[0]) else DEVICE_GAP for a, b in zip(items, items[1:])]
+    x = (WIDTH - sum(map(device_length, items)) - sum(gaps)) / 2
+    x = round(x / 0.005) * 0.005
+    terminals, top = [], y
+    for item, gap in zip(items, gaps + [0]):
+        if item[0] == "tap":
+            _, kind, net = item
+            terminals += tap(cell, x, y, kind, 0.6, net)
+            top = max(top, y + 0.6)
+        else:
+            _, model, w, l, nets = item
+            terminals += transistor(cell, x, y, model, w, l, nets)
+            top = max(top, y + w + 0.48)
+        x = round((x + device_length(item) + gap) / 0.005) * 0.005
+    return terminals, top
+
+
+def pack(segments):
+    """Share tracks between segments that do not overlap (left-edge order): {net: track number}."""
+    ends, chosen = [], {}
+    for net, left, right in sorted(segments, key=lambda segment: segment[1]):
+        number = next((k for k, end in enumerate(ends) if end + 0.25 < left), len(ends))
+        ends[number:number + 1] = [right]
+        chosen[net] = number
+    return chosen, len(ends)
+
+
+def apart(lower, upper):
+    """Two spines in one slot: the lower ends below the upper with a row of devices between them."""
+    return lower[1] < upper[0] and not (lower[1] % 2 == 0 and upper[0] == lower[1] + 1)
+
+
+def draw_leaf(library, name, rows, ports):
+    """Rows of devices from the bottom up, with a channel of Metal2 tracks below and above each row.
+
+    A channel holds the gate nets of the row below it, then the diffusion nets of the row above it. Metal1
+    stubs reach from every terminal to its net's track, and Metal3 spines join a net's tracks and carry a
+    port to the leaf's edge.
+    """
+    cell = library.new_cell(name)
+    sides, edges, slots, sensed = ports["sides"], ports["edges"], dict(ports["slots"]), ports["sensed"]
+
+    # GROUPS OF TERMINALS
+    # Group 2i holds the gates of row i-1 and group 2i+1 the diffusions of row i.
+    plans = [draw_row(gdstk.Cell("plan"), 0.0, items)[0] for _, items in rows]
+    groups = []
+    for index in range(len(rows) + 1):
+        below = plans[index - 1] if index else []
+        above = plans[index] if index < len(rows) else []
+        for terminals in ([t for t in below if t[0] == "up"], [t for t in above if t[0] == "down"]):
+            group = {}
+            for t in terminals:
+                group.setdefault(t[2], []).append(t[1])
+            groups.append(group)
+
+    # SPINES
+    reach = {}
+    for number, group in enumerate(groups):
+        for net in group:
+            low, high = reach.get(net, (number, number))
+            reach[net] = (min(low, number), max(high, number))
+    for net, side in edges.items():
+        low, high = reach[net]
+        reach[net] = (-1 if side == "bottom" else low, len(groups) if side == "top" else high)
+    spined = [net for net, (low, high) in reach.items() if high > low]
+    for net in sorted(spined, key=lambda n: reach[n][0] - reach[n][1]):
+        if net in slots:
+            continue
+        xs = [x for group in groups for x in group.get(net, [])]
+        near = [other for other in spined if other in slots and not (apart(reach[other], reach[net]) or apart(reach[net], reach[other]))]
+        free = [k for k in range(len(SLOTS)) if all(slots[other] != k for other in near)]
+        if not free:
+            sys.exit(f"{name}: no spine slot is free for {net}")
+        # Keep the Metal3 landing pads off the slots beside a sensed net where there is a choice.
+        slots[net] = min(free, key=lambda k: (any(abs(slots[other] - k) == 1 for other in near if other in sensed),
+                                              abs(SLOTS[k] - sum(xs) / len(xs))))
+
+    # TRACKS
+    packed = []
+    for number, group in enumerate(groups):
+        segments = []
+        for net, xs in group.items():
+            ends = xs + ([SLOTS[slots[net]]] if net in slots and net in spined else [])
+            left, right = min(ends) - PAD_REACH, max(ends) + PAD_REACH
+            if net in sides and number == min(n for n, g in enumerate(groups) if net in g):
+                left, right = -1.0, WIDTH + 1.0
+            segments.append((net, left, max(right, left + 0.8)))
+        packed.append((pack(segments), {net: (max(l, 0.0), min(r, WIDTH)) for net, l, r in segments}))
+
+    # ROWS AND CHANNELS
+    y, track_y, tops, wells, previous = 0.35, {}, {}, [], None
+    for number, ((chosen, count), extents) in enumerate(packed):
+        if number % 2:
+            y += 0.1
+        for net, track in chosen.items():
+            track_y[number, net] = y + track * TRACK_PITCH
+        y += count * TRACK_PITCH
+        if number % 2 and number // 2 < len(rows):
+            model, items = rows[number // 2]
+            base = round((y - TRACK_PITCH + 0.3) / 0.005) * 0.005 if count else round((y + 0.1) / 0.005) * 0.005
+            terminals, top = draw_row(cell, base, items)
+            plans[number // 2] = terminals
+            if model == "nh":
+                box(cell, THICKGATEOX, min(t[1] for t in terminals) - 0.42, base - 0.52,
+                    max(t[1] for t in terminals) + 0.42, base + max(item[2] for item in items if item[0] != "tap") + 0.82)
+            if model == "p":
+                high = base + max(item[2] for item in items if item[0] != "tap") + 0.5
+                if previous == "p":
+                    wells[-1][1] = high
+                else:
+                    wells.append([base - 0.5, high])
+            previous, y = model, top + 0.35
+    height = round((y - TRACK_PITCH + 0.35) / 0.005) * 0.005
+
+    # WELLS
+    for low, high in wells:
+        box(cell, NWELL, -0.15, low, WIDTH + 0.15, high)
+
+    # STUBS, TRACKS AND VIAS
+    for index, terminals in enumerate(plans):
+        for kind, x, net, start in terminals:
+            ty = track_y[2 * index + 2, net] if kind == "up" else track_y[2 * index + 1, net]
+            low, high = (start, ty + PAD_REACH) if kind == "up" else (ty - PAD_REACH, start)
+            box(cell, METAL1, x - STUB / 2, low, x + STUB / 2, max(high, low + 0.45))
+            box(cell, VIA1, x - 0.095, ty - 0.095, x + 0.095, ty + 0.095)
+    for number, (_, extents) in enumerate(packed):
+        for net, (left, right) in extents.items():
+            ty = track_y[number, net]
+            box(cell, METAL2, left, ty - 0.1, right, ty + 0.1)
+            if net in sides and left == 0.0 and right == WIDTH:
+                cell.add(gdstk.Label(net, (0.1, ty), layer=METAL2[0], texttype=TEXT))
+
+    # SPINE METAL
+    # The sensed nets have Metal3 to themselves, so every other spine runs on Metal4.
+    for net in spined:
+        x = SLOTS[slots[net]]
+        ys = [ty for (number, other), ty in track_y.items() if other == net]
+        low = 0.0 if edges.get(net) == "bottom" else min(ys) - PAD_REACH
+        high = height if edges.get(net) == "top" else max(ys) + PAD_REACH
+        levels = STACK[:SENSED_LEVEL if net in sensed else OTHER_LEVEL]
+        metal = levels[-1][1]
+        box(cell, metal, x - 0.1, low, x + 0.1, max(high, low + 0.8))
+        for ty in ys:
+            for via, pad in levels:
+                box(cell, via, x - 0.095, ty - 0.095, x + 0.095, ty + 0.095)
+                if pad != metal:
+                    box(cell, pad, x - 0.14, ty - 0.26, x + 0.14, ty + 0.26)
+        if net in edges:
+            cell.add(gdstk.Label(net, (x, height - 0.1 if edges[net] == "top" else 0.1), layer=metal[0], texttype=TEXT))
+    return cell, height
+
+
+# COLUMN SLICE
+# Rows from the sense amplifier up to the array. A device lists its nets as diffusion, gate, diffusion, and
+# neighbours that share a diffusion are drawn as one strip (two names joined by a plus).
+COLSLICE = [
+    ("n", [("xw1n2+xw1n1", "n", 0.6, 0.13, ["vss", "din", "w1s", "we", "w1b"]),
+           ("xdin", "n", 0.3, 0.13, ["dinb", "din", "vss"]),
+           ("xw0n1+xw0n2", "n", 0.6, 0.13, ["w0b", "we", "w0s", "dinb", "vss"]),
+           ("tap", "ptap", "vss")]),
+    ("p", [("xw1p1+xw1p2", "p", 0.6, 0.13, ["w1b", "we", "vddp", "din", "w1b"]),
+           ("xdip", "p", 0.6, 0.13, ["dinb", "din", "vddp"]),
+           ("xw0p1+xw0p2", "p", 0.6, 0.13, ["w0b", "we", "vddp", "dinb", "w0b"]),
+           ("tap", "ntap", "vddp")]),
+    ("p", [("xw1ip+xw0ip", "p", 0.6, 0.13, ["w1", "w1b", "vddp", "w0b", "w0"]),
+           ("xwp+xwpb", "p", 1.0, 0.13, ["sbl", "w1b", "vddp", "w0b", "sblb"]),
+           ("xsp1+xsp2", "p", 0.6, 0.13, ["vddp", "csel0", "idlep", "csel1", "idle"])]),
+    ("n", [("xw1in+xw0in", "n", 0.3, 0.13, ["w1", "w1b", "vss", "w0b", "w0"]),
+           ("xwn+xwnb", "n", 0.5, 0.13, ["sbl", "w0", "vss", "w1", "sblb"]),
+           ("xsr+xsrb", "n", 0.3, 0.13, ["sbl", "idle", "vss", "idle", "sblb"]),
+           ("tap", "ptap", "vss")]),
+    ("n", [("xsn1+xsn2", "n", 0.3, 0.13, ["idle", "csel0", "vss", "csel1", "idle"]),
+           ("xci0n+xci1n", "n", 0.3, 0.13, ["cselb0", "csel0", "vss", "csel1", "cselb1"])]),
+    ("p", [("xmp0+xmp1", "p", 0.4, 0.13, ["bl0", "cselb0", "sbl", "cselb1", "bl1"]),
+           ("xci0p+xci1p", "p", 0.6, 0.13, ["cselb0", "csel0", "vddp", "csel1", "cselb1"]),
+           ("xmpb0+xmpb1", "p", 0.4, 0.13, ["blb0", "cselb0", "sblb", "cselb1", "blb1"]),
+           ("tap", "ntap", "vddp")]),
+    ("n", [("xmn0+xmn1", "n", 0.4, 0.13, ["bl0", "csel0", "sbl", "csel1", "bl1"]),
+           ("xmnb0+xmnb1", "n", 0.4, 0.13, ["blb0", "csel0", "sblb", "csel1", "blb1"]),
+           ("tap", "ptap", "vss")]),
+    ("n", [("xpd0+xpdb0", "n", 0.3, 0.13, ["bl0", "pdis0", "vss", "pdis0", "blb0"]),
+           ("tap", "ptap", "vss"),
+           ("xpd1+xpdb1", "n", 0.3, 0.13, ["bl1", "pdis1", "vss", "pdis1", "blb1"])]),
+    ("nh", [("xcl0+xclb0", "nh", 0.3, 0.45, ["bl0", "clampv", "vss", "clampv", "blb0"]),
+            ("tap", "ptap", "vss"),
+            ("xcl1+xclb1", "nh", 0.3, 0.45, ["bl1", "clampv", "vss", "clampv", "blb1"])]),
+]
+COLSLICE_PORTS = {
+    "sides": {"pdis0", "pdis1", "csel0", "csel1", "we", "din", "clampv", "vddp", "vss"},
+    "edges": {"bl0": "top", "blb0": "top", "bl1": "top", "blb1": "top", "sbl": "bottom", "sblb": "bottom"},
+    "slots": {"bl0": 1, "sbl": 3, "blb0": 5, "bl1": 8, "sblb": 10, "blb1": 12},
+    "sensed": {"bl0", "blb0", "bl1", "blb1", "sbl", "sblb"},
+}
+
+# SENSE AMPLIFIER
+# The input pair is two strips, A B and B A, each on a shared tail, so that mida and midb each have two
+# outer diffusions. Dummy devices tied to vddp close the row at both ends.
+SENSE = [
+    ("n", [("tap", "ptap", "vss"),
+           ("xsen", "n", 0.6, 0.13, ["saeb", "sae", "vss"]),
+           ("xon", "n", 0.8, 0.13, ["vss", "holdb", "dout"]),
+           ("tap", "ptap", "vss")]),
+    ("n", [("xqnb+xbnb", "n", 0.3, 0.13, ["hold", "holdb", "vss", "hold", "holdb"]),
+           ("xqna+xbna", "n", 0.6, 0.13, ["hold", "outa", "vss", "outb", "holdb"])]),
+    ("n", [("xrma+xrsa", "n", 0.3, 0.13, ["mida", "saeb", "vss", "saeb", "outa"]),
+           ("xlna+xlnb", "n", 0.6, 0.13, ["outa", "outb", "vss", "outa", "outb"]),
+           ("xrsb+xrmb", "n", 0.3, 0.13, ["outb", "saeb", "vss", "saeb", "midb"])]),
+    ("p", [("xqpa+xqpb", "p", 0.8, 0.13, ["vddp", "outa", "holdp", "holdb", "hold"]),
+           ("xop", "p", 1.6, 0.13, ["dout", "holdb", "vddp"]),
+           ("xbpb+xbpa", "p", 0.8, 0.13, ["holdb", "hold", "holdbp", "outb", "vddp"]),
+           ("tap", "ntap", "vddp")]),
+    ("p", [("xsep", "p", 1.2, 0.13, ["saeb", "sae", "vddp"]),
+           ("xlpa", "p", 1.0, 0.13, ["mida", "outb", "outa"]),
+           ("xlpb", "p", 1.0, 0.13, ["outb", "outa", "midb"]),
+           ("xtail", "p", 1.5, 0.13, ["vddp", "saeb", "tail", "saeb", "vddp"])]),
+    ("p", [("dummy", "p", 1.0, 0.3, ["vddp", "vddp", "vddp"]),
+           ("xina1+xinb1", "p", 1.0, 0.3, ["mida", "sbl", "tail", "sblb", "midb"]),
+           ("xinb2+xina2", "p", 1.0, 0.3, ["midb", "sblb", "tail", "sbl", "mida"]),
+           ("dummy", "p", 1.0, 0.3, ["vddp", "vddp", "vddp"])]),
+]
+SENSE_PORTS = {
+    "sides": {"sae", "vddp", "vss"},
+    "edges": {"sbl": "top", "sblb": "top", "dout": "bottom"},
+    "slots": {"sbl": 3, "sblb": 10},
+    "sensed": {"sbl", "sblb"},
+}
+
+
+def main():
+    folder = Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout")
+    folder.mkdir(parents=True, exist_ok=True)
+    cells = {}
+    for name, rows, ports in (("hakea_colslice", COLSLICE, COLSLICE_PORTS), ("hakea_sense", SENSE, SENSE_PORTS)):
+        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        cell, height = draw_leaf(library, name, rows, ports)
+        library.write_gds(folder / f"{name}.gds")
+        cells[name] = (cell, height)
+        print(f"{name}: {WIDTH:.2f} x {height:.2f} um")
+
+    # TWO-COLUMN PERIPHERY
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    top = library.new_cell("hakea_column")
+    sense, sense_height = cells["hakea_sense"]
+    slice_, _ = cells["hakea_colslice"]
+    library.add(sense, slice_)
+    top.add(gdstk.Reference(sense, (0, 0)))
+    top.add(gdstk.Reference(slice_, (0, sense_height)))
+    library.write_gds(folder / "hakea_column.gds")
+
+
+if __name__ == "__main__":
+    main()
