@@ -120,14 +120,37 @@ def draw_row(cell, y, items):
     return terminals, top
 
 
-def pack(segments):
-    """Share tracks between segments that do not overlap (left-edge order): {net: track number}."""
-    ends, chosen = [], {}
+def pack(segments, together=(), apart_pairs=()):
+    """Share tracks between segments that do not overlap, in left-edge order: {net: track number}.
+
+    The nets of a pair in together go on one track, and those of a pair in apart_pairs at least two
+    tracks from each other, so that they never run side by side.
+    """
+    spans, partner, distant, tracks, chosen = {}, {}, {}, [], {}
+    for net, left, right in segments:
+        spans[net] = (left, right)
+    for first, second in together:
+        partner[first], partner[second] = second, first
+    for first, second in apart_pairs:
+        distant[first], distant[second] = second, first
+
+    def fits(number, net):
+        left, right = spans[net]
+        if net in distant and distant[net] in chosen and abs(chosen[distant[net]] - number) < 2:
+            return False
+        return number >= len(tracks) or all(right + 0.25 < other_left or other_right + 0.25 < left for other_left, other_right in tracks[number])
+
     for net, left, right in sorted(segments, key=lambda segment: segment[1]):
-        number = next((k for k, end in enumerate(ends) if end + 0.25 < left), len(ends))
-        ends[number:number + 1] = [right]
-        chosen[net] = number
-    return chosen, len(ends)
+        if net in chosen:
+            continue
+        nets = [net] + ([partner[net]] if net in partner else [])
+        number = next(k for k in range(len(tracks) + 3) if all(fits(k, n) for n in nets))
+        while len(tracks) <= number:
+            tracks.append([])
+        for n in nets:
+            tracks[number].append(spans[n])
+            chosen[n] = number
+    return chosen, len(tracks)
 
 
 def apart(lower, upper):
@@ -144,6 +167,7 @@ def draw_leaf(library, name, rows, ports):
     """
     cell = library.new_cell(name)
     sides, edges, slots, sensed = ports["sides"], ports["edges"], dict(ports["slots"]), ports["sensed"]
+    pairs, pitch = ports.get("pairs", []), ports.get("pitch", TRACK_PITCH)
 
     # GROUPS OF TERMINALS
     # Group 2i holds the gates of row i-1 and group 2i+1 the diffusions of row i.
@@ -168,17 +192,28 @@ def draw_leaf(library, name, rows, ports):
         low, high = reach[net]
         reach[net] = (-1 if side == "bottom" else low, len(groups) if side == "top" else high)
     spined = [net for net, (low, high) in reach.items() if high > low]
+    partner = {a: b for a, b in pairs} | {b: a for a, b in pairs}
+
+    def free(net):
+        near = [other for other in spined if other in slots and not (apart(reach[other], reach[net]) or apart(reach[net], reach[other]))]
+        return {k for k in range(len(SLOTS)) if all(slots[other] != k for other in near)}, near
+
     for net in sorted(spined, key=lambda n: reach[n][0] - reach[n][1]):
         if net in slots:
             continue
         xs = [x for group in groups for x in group.get(net, [])]
-        near = [other for other in spined if other in slots and not (apart(reach[other], reach[net]) or apart(reach[net], reach[other]))]
-        free = [k for k in range(len(SLOTS)) if all(slots[other] != k for other in near)]
-        if not free:
+        choices, near = free(net)
+        # A pair takes mirrored slots.
+        if partner.get(net) in spined:
+            choices &= {len(SLOTS) - 1 - k for k in free(partner[net])[0]}
+            choices = {k for k in choices if abs(2 * k - len(SLOTS) + 1) > 1}
+        if not choices:
             sys.exit(f"{name}: no spine slot is free for {net}")
-        # Keep the Metal3 landing pads off the slots beside a sensed net where there is a choice.
-        slots[net] = min(free, key=lambda k: (any(abs(slots[other] - k) == 1 for other in near if other in sensed),
-                                              abs(SLOTS[k] - sum(xs) / len(xs))))
+        # Keep the landing pads off the slots beside a sensed net where there is a choice.
+        slots[net] = min(choices, key=lambda k: (any(abs(slots[other] - k) == 1 for other in near if other in sensed),
+                                                 abs(SLOTS[k] - sum(xs) / len(xs))))
+        if partner.get(net) in spined:
+            slots[partner[net]] = len(SLOTS) - 1 - slots[net]
 
     # TRACKS
     packed = []
@@ -190,7 +225,20 @@ def draw_leaf(library, name, rows, ports):
             if net in sides and number == min(n for n, g in enumerate(groups) if net in g):
                 left, right = -1.0, WIDTH + 1.0
             segments.append((net, left, max(right, left + 0.8)))
-        packed.append((pack(segments), {net: (max(l, 0.0), min(r, WIDTH)) for net, l, r in segments}))
+
+        # A pair drawn as mirror images shares a track. Otherwise both of its tracks span the two, so that
+        # their wiring stays equal.
+        spans, together, distant = {net: (left, right) for net, left, right in segments}, [], []
+        for first, second in pairs:
+            if first in spans and second in spans:
+                (l1, r1), (l2, r2) = spans[first], spans[second]
+                if abs(l1 - (WIDTH - r2)) < 0.05 and (r1 + 0.25 < l2 or r2 + 0.25 < l1):
+                    together.append((first, second))
+                else:
+                    spans[first] = spans[second] = (min(l1, l2), max(r1, r2))
+                    distant.append((first, second))
+        segments = [(net, *spans[net]) for net, _, _ in segments]
+        packed.append((pack(segments, together, distant), {net: (max(l, 0.0), min(r, WIDTH)) for net, l, r in segments}))
 
     # ROWS AND CHANNELS
     y, track_y, tops, wells, previous = 0.35, {}, {}, [], None
@@ -198,11 +246,11 @@ def draw_leaf(library, name, rows, ports):
         if number % 2:
             y += 0.1
         for net, track in chosen.items():
-            track_y[number, net] = y + track * TRACK_PITCH
-        y += count * TRACK_PITCH
+            track_y[number, net] = y + track * pitch
+        y += count * pitch
         if number % 2 and number // 2 < len(rows):
             model, items = rows[number // 2]
-            base = round((y - TRACK_PITCH + 0.3) / 0.005) * 0.005 if count else round((y + 0.1) / 0.005) * 0.005
+            base = round((y - pitch + 0.3) / 0.005) * 0.005 if count else round((y + 0.1) / 0.005) * 0.005
             terminals, top = draw_row(cell, base, items)
             plans[number // 2] = terminals
             if model == "nh":
@@ -215,7 +263,7 @@ def draw_leaf(library, name, rows, ports):
                 else:
                     wells.append([base - 0.5, high])
             previous, y = model, top + 0.35
-    height = round((y - TRACK_PITCH + 0.35) / 0.005) * 0.005
+    height = round((y - pitch + 0.35) / 0.005) * 0.005
 
     # WELLS
     for low, high in wells:
@@ -226,7 +274,8 @@ def draw_leaf(library, name, rows, ports):
         for kind, x, net, start in terminals:
             ty = track_y[2 * index + 2, net] if kind == "up" else track_y[2 * index + 1, net]
             low, high = (start, ty + PAD_REACH) if kind == "up" else (ty - PAD_REACH, start)
-            box(cell, METAL1, x - STUB / 2, low, x + STUB / 2, max(high, low + 0.45))
+            box(cell, METAL1, x - 0.08, low, x + 0.08, max(high, low + 0.6))
+            box(cell, METAL1, x - STUB / 2, ty - PAD_REACH, x + STUB / 2, ty + PAD_REACH)
             box(cell, VIA1, x - 0.095, ty - 0.095, x + 0.095, ty + 0.095)
     for number, (_, extents) in enumerate(packed):
         for net, (left, right) in extents.items():
@@ -249,7 +298,7 @@ def draw_leaf(library, name, rows, ports):
             for via, pad in levels:
                 box(cell, via, x - 0.095, ty - 0.095, x + 0.095, ty + 0.095)
                 if pad != metal:
-                    box(cell, pad, x - 0.14, ty - 0.26, x + 0.14, ty + 0.26)
+                    box(cell, pad, x - 0.1, ty - 0.37, x + 0.1, ty + 0.37)
         if net in edges:
             cell.add(gdstk.Label(net, (x, height - 0.1 if edges[net] == "top" else 0.1), layer=metal[0], texttype=TEXT))
     return cell, height
@@ -298,36 +347,40 @@ COLSLICE_PORTS = {
 }
 
 # SENSE AMPLIFIER
-# The input pair is two strips, A B and B A, each on a shared tail, so that mida and midb each have two
-# outer diffusions. Dummy devices tied to vddp close the row at both ends.
+# The rows are mirror images about the middle, with a and b exchanged, but for the enable and output
+# devices. The input pair is A B B A on a shared tail with a dummy at both ends. Each dummy has all
+# three terminals on tail, so it carries no current, and each drain of A faces a drain of B.
 SENSE = [
     ("n", [("tap", "ptap", "vss"),
            ("xsen", "n", 0.6, 0.13, ["saeb", "sae", "vss"]),
            ("xon", "n", 0.8, 0.13, ["vss", "holdb", "dout"]),
            ("tap", "ptap", "vss")]),
-    ("n", [("xqnb+xbnb", "n", 0.3, 0.13, ["hold", "holdb", "vss", "hold", "holdb"]),
-           ("xqna+xbna", "n", 0.6, 0.13, ["hold", "outa", "vss", "outb", "holdb"])]),
+    ("n", [("xqna", "n", 0.6, 0.13, ["vss", "outa", "hold"]),
+           ("xqnb", "n", 0.3, 0.13, ["hold", "holdb", "vss"]),
+           ("xbnb", "n", 0.3, 0.13, ["vss", "hold", "holdb"]),
+           ("xbna", "n", 0.6, 0.13, ["holdb", "outb", "vss"])]),
     ("n", [("xrma+xrsa", "n", 0.3, 0.13, ["mida", "saeb", "vss", "saeb", "outa"]),
            ("xlna+xlnb", "n", 0.6, 0.13, ["outa", "outb", "vss", "outa", "outb"]),
            ("xrsb+xrmb", "n", 0.3, 0.13, ["outb", "saeb", "vss", "saeb", "midb"])]),
     ("p", [("xqpa+xqpb", "p", 0.8, 0.13, ["vddp", "outa", "holdp", "holdb", "hold"]),
-           ("xop", "p", 1.6, 0.13, ["dout", "holdb", "vddp"]),
-           ("xbpb+xbpa", "p", 0.8, 0.13, ["holdb", "hold", "holdbp", "outb", "vddp"]),
-           ("tap", "ntap", "vddp")]),
-    ("p", [("xsep", "p", 1.2, 0.13, ["saeb", "sae", "vddp"]),
            ("xlpa", "p", 1.0, 0.13, ["mida", "outb", "outa"]),
+           ("xtail", "p", 3.0, 0.13, ["vddp", "saeb", "tail"]),
            ("xlpb", "p", 1.0, 0.13, ["outb", "outa", "midb"]),
-           ("xtail", "p", 1.5, 0.13, ["vddp", "saeb", "tail", "saeb", "vddp"])]),
-    ("p", [("dummy", "p", 1.0, 0.3, ["vddp", "vddp", "vddp"]),
-           ("xina1+xinb1", "p", 1.0, 0.3, ["mida", "sbl", "tail", "sblb", "midb"]),
-           ("xinb2+xina2", "p", 1.0, 0.3, ["midb", "sblb", "tail", "sbl", "mida"]),
-           ("dummy", "p", 1.0, 0.3, ["vddp", "vddp", "vddp"])]),
+           ("xbpb+xbpa", "p", 0.8, 0.13, ["holdb", "hold", "holdbp", "outb", "vddp"])]),
+    ("p", [("dummy+xina1", "p", 1.0, 0.3, ["tail", "tail", "tail", "sbl", "mida"]),
+           ("xinb1+xinb2", "p", 1.0, 0.3, ["midb", "sblb", "tail", "sblb", "midb"]),
+           ("xina2+dummy", "p", 1.0, 0.3, ["mida", "sbl", "tail", "tail", "tail"])]),
+    ("p", [("xsep", "p", 1.2, 0.13, ["saeb", "sae", "vddp"]),
+           ("tap", "ntap", "vddp"),
+           ("xop", "p", 1.6, 0.13, ["vddp", "holdb", "dout"])]),
 ]
 SENSE_PORTS = {
     "sides": {"sae", "vddp", "vss"},
     "edges": {"sbl": "top", "sblb": "top", "dout": "bottom"},
     "slots": {"sbl": 3, "sblb": 10},
-    "sensed": {"sbl", "sblb"},
+    "sensed": {"sbl", "sblb", "mida", "midb", "outa", "outb"},
+    "pitch": 0.62,
+    "pairs": [("mida", "midb"), ("outa", "outb"), ("hold", "holdb"), ("holdp", "holdbp"), ("sbl", "sblb")],
 }
 
 
