@@ -31,6 +31,9 @@ rsae sae_source sae 200
 xsense sbl sblb sae dout vddp 0 hakea_sense
 xcdout dout 0 cparasitic c=10f
 
+* The output latch starts holding a 0, so both reads flip it.
+.ic v(xsense.hold)=0 v(xsense.holdb)={vdd} v(dout)=0
+
 .control
 save sae dout xsense.outa xsense.outb
 tran 5p 13n
@@ -38,7 +41,7 @@ meas tran vdd_end find v(sae) at=5n
 let half = 0.5*vdd_end
 meas tran t_one trig v(sae) val=$&half rise=1 targ v(xsense.outb) val=$&half rise=1
 meas tran t_zero trig v(sae) val=$&half rise=2 targ v(xsense.outa) val=$&half td=9.9n rise=1
-meas tran t_dout_one trig v(sae) val=$&half rise=1 targ v(dout) val=$&half rise=1
+meas tran t_dout_one trig v(sae) val=$&half rise=1 targ v(dout) val=$&half td=3.9n rise=1
 meas tran t_dout_zero trig v(sae) val=$&half rise=2 targ v(dout) val=$&half td=9.9n fall=1
 * The StrongARM's own outputs judge the decision at the end of each SAE pulse.
 meas tran read_one find v(xsense.outb) at=5.45n
