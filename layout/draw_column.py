@@ -19,17 +19,20 @@ VIA3 = (49, 0)
 METAL4 = (50, 0)
 VIA4 = (66, 0)
 METAL5 = (67, 0)
-STACK = [(VIA2, METAL3), (VIA3, METAL4), (VIA4, METAL5)]
-SENSED_LEVEL, OTHER_LEVEL = 3, 2
 NWELL = (31, 0)
 PSD = (14, 0)
 THICKGATEOX = (44, 0)
 TEXT = 25
 
+# SPINES
+# Every via of the stack from a Metal2 track up to a spine; sensed nets climb to Metal5, the rest to Metal4.
+STACK = [(VIA2, METAL3), (VIA3, METAL4), (VIA4, METAL5)]
+SENSED_LEVEL, OTHER_LEVEL = 3, 2
+
 # PITCH
 COLUMN_PITCH = 3.2  # estimated 4T cell width, see the design notes
 WIDTH = 2 * COLUMN_PITCH
-SLOT_PITCH = COLUMN_PITCH / 7  # Metal3 spines, seven a column
+SLOT_PITCH = COLUMN_PITCH / 7  # spine slots, seven a column
 SLOTS = [round((0.5 + k) * SLOT_PITCH / 0.005) * 0.005 for k in range(14)]
 
 # DEVICE RULES
@@ -138,7 +141,8 @@ def pack(segments, together=(), apart_pairs=()):
         left, right = spans[net]
         if net in distant and distant[net] in chosen and abs(chosen[distant[net]] - number) < 2:
             return False
-        return number >= len(tracks) or all(right + 0.25 < other_left or other_right + 0.25 < left for other_left, other_right in tracks[number])
+        return number >= len(tracks) or all(right + 0.25 < other_left or other_right + 0.25 < left
+                                            for other_left, other_right in tracks[number])
 
     for net, left, right in sorted(segments, key=lambda segment: segment[1]):
         if net in chosen:
@@ -162,8 +166,8 @@ def draw_leaf(library, name, rows, ports):
     """Rows of devices from the bottom up, with a channel of Metal2 tracks below and above each row.
 
     A channel holds the gate nets of the row below it, then the diffusion nets of the row above it. Metal1
-    stubs reach from every terminal to its net's track, and Metal3 spines join a net's tracks and carry a
-    port to the leaf's edge.
+    stubs reach from every terminal to its net's track, and spines join a net's tracks and carry a port to
+    the leaf's edge.
     """
     cell = library.new_cell(name)
     sides, edges, slots, sensed = ports["sides"], ports["edges"], dict(ports["slots"]), ports["sensed"]
@@ -241,7 +245,7 @@ def draw_leaf(library, name, rows, ports):
         packed.append((pack(segments, together, distant), {net: (max(l, 0.0), min(r, WIDTH)) for net, l, r in segments}))
 
     # ROWS AND CHANNELS
-    y, track_y, tops, wells, previous = 0.35, {}, {}, [], None
+    y, track_y, wells, previous = 0.35, {}, [], None
     for number, ((chosen, count), extents) in enumerate(packed):
         if number % 2:
             y += 0.1
@@ -285,7 +289,7 @@ def draw_leaf(library, name, rows, ports):
                 cell.add(gdstk.Label(net, (0.1, ty), layer=METAL2[0], texttype=TEXT))
 
     # SPINE METAL
-    # The sensed nets have Metal3 to themselves, so every other spine runs on Metal4.
+    # The sensed nets have Metal5 to themselves, and every other spine runs on Metal4.
     for net in spined:
         x = SLOTS[slots[net]]
         ys = [ty for (number, other), ty in track_y.items() if other == net]
