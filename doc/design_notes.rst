@@ -105,7 +105,8 @@ Column layout
 
 The column slice (``hakea_colslice``) and the sense amplifier (``hakea_sense``) are drawn by
 ``layout/draw_column.py`` with gdstk. ``hakea_column`` places the sense amplifier under the slice, so ``sbl`` and
-``sblb`` meet at the common edge. The GDS goes to ``build/layout`` and is never committed.
+``sblb`` meet at the common edge. The GDS goes to ``build/layout`` and is never committed; the picture of
+``hakea_column`` beside these notes is drawn from it by ``scripts/layout_png.py`` with KLayout's layout view.
 
 *Pitch.* No array layout exists yet, so the column pitch comes from an estimate of the 4T cell. Its widest row is
 the cross-coupled pair of 1/0.8 um sg13_hv_pmos pull-ups sharing their VCELL source: 0.34 um for each drain
