@@ -23,6 +23,165 @@ NWELL = (31, 0)
 PSD = (14, 0)
 THICKGATEOX = (44, 0)
 TEXT = 25
+GRID = 0.005
+
+
+# HAND-PLACED DEVICES AND WIRES
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+class Canvas:
+    def __init__(self, cell):
+        self.cell = cell
+
+    def box(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+    def wire(self, layer, points, width):
+        h = width / 2
+        for (x0, y0), (x1, y1) in zip(points, points[1:]):
+            self.box(layer, min(x0, x1) - h, min(y0, y1) - h, max(x0, x1) + h, max(y0, y1) + h)
+
+    def contact(self, x, y):
+        self.box(CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+
+    def gate_contact(self, x, y, along="h"):
+        self.box(GATPOLY, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+        self.contact(x, y)
+        if along == "h":
+            self.box(METAL1, x - 0.13, y - 0.08, x + 0.13, y + 0.08)
+        else:
+            self.box(METAL1, x - 0.08, y - 0.13, x + 0.08, y + 0.13)
+
+    def via1(self, x, y, along="v", reach=0.0):
+        """reach stretches the Metal1 pad along y (up if positive) to give it the minimum area."""
+        self.box(VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        a, b = (0.105, 0.145) if along == "v" else (0.145, 0.105)
+        self.box(METAL1, x - a, y - b + min(reach, 0), x + a, y + b + max(reach, 0))
+        a, b = (0.1, 0.145) if along == "v" else (0.145, 0.1)
+        self.box(METAL2, x - a, y - b, x + a, y + b)
+
+    def via2(self, x, y, along="h"):
+        self.box(VIA2, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        a, b = (0.1, 0.145) if along == "v" else (0.145, 0.1)
+        self.box(METAL2, x - a, y - b, x + a, y + b)
+        self.box(METAL3, x - a, y - b, x + a, y + b)
+
+    def stack(self, x, y):
+        """Via1 and Via2 on one spot, with a Metal2 pad of the minimum area."""
+        self.box(VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        self.box(METAL1, x - 0.145, y - 0.105, x + 0.145, y + 0.105)
+        self.box(METAL2, x - 0.19, y - 0.19, x + 0.19, y + 0.19)
+        self.box(VIA2, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        self.box(METAL3, x - 0.145, y - 0.1, x + 0.145, y + 0.1)
+
+    def tower(self, x, y):
+        """Via1 to Via3 on one spot, with Metal2 and Metal3 pads of the minimum area."""
+        self.stack(x, y)
+        self.box(METAL3, x - 0.19, y - 0.19, x + 0.19, y + 0.19)
+        self.box(VIA3, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        self.box(METAL4, x - 0.145, y - 0.1, x + 0.145, y + 0.1)
+
+    def climb(self, x, y, low, high):
+        """Vias from metal level low to high on one spot; the levels between get pads of the minimum area."""
+        metals = {1: METAL1, 2: METAL2, 3: METAL3, 4: METAL4, 5: METAL5}
+        vias = {1: VIA1, 2: VIA2, 3: VIA3, 4: VIA4}
+        for level in range(low, high):
+            self.box(vias[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        for level in range(low, high + 1):
+            if level in (low, high):
+                a, b = (0.145, 0.105) if level == 1 else (0.145, 0.1)
+            else:
+                a = b = 0.19
+            self.box(metals[level], x - a, y - b, x + a, y + b)
+
+    def poly(self, x, length, y0, y1):
+        self.box(GATPOLY, x - length / 2, y0, x + length / 2, y1)
+
+    def label(self, layer, net, x, y):
+        self.cell.add(gdstk.Label(net, (snap(x), snap(y)), layer=layer[0], texttype=TEXT))
+
+    def tap(self, kind, x0, y0, x1, y1):
+        self.box(ACTIV, x0, y0, x1, y1)
+        for x in contact_positions(x0, x1):
+            for y in contact_positions(y0, y1):
+                self.contact(x, y)
+        if kind == "ptap":
+            self.box(PSD, x0 - 0.1, y0 - 0.1, x1 + 0.1, y1 + 0.1)
+        xs, ys = contact_positions(x0, x1), contact_positions(y0, y1)
+        cap = 0.05 if len(xs) == 1 else 0.0
+        self.box(METAL1, xs[0] - 0.08 - cap, ys[0] - 0.13, xs[-1] + 0.08 + cap, ys[-1] + 0.13)
+
+
+def contact_positions(low, high):
+    count = max(1, int((high - low - 0.14 + 0.18) / 0.34 + 1e-6))
+    span = count * 0.16 + (count - 1) * 0.18
+    first = (low + high) / 2 - span / 2 + 0.08
+    return [snap(first + k * 0.34) for k in range(count)]
+
+
+END, MIDDLE = 0.34, 0.38  # contacted end and shared diffusions
+
+
+def strip(canvas, model, x0, edge, facing, items):
+    """A row of fingers from x0: net, (gate, w, l), net, ... Active is aligned at edge and grows away
+    from the gap that it faces ("down": the strip lies above edge). Returns diffusions and gates by position."""
+    sign = 1 if facing == "down" else -1
+    x, layout = x0, []
+    for index, item in enumerate(items):
+        if index % 2 == 0:
+            net, width, contacted = ((item, None, True) if isinstance(item, str) else (tuple(item) + (True,))[:3])
+            end = index in (0, len(items) - 1)
+            width = width or (END if end else MIDDLE)
+            layout.append(("d", net, x, x + width, contacted))
+            x += width
+        else:
+            net, w, l = item
+            layout.append(("g", net, x, x + l, w))
+            x += l
+    diffusions, gates = [], []
+    for index, part in enumerate(layout):
+        if part[0] == "g":
+            _, net, gx0, gx1, w = part
+            left, right = layout[index - 1], layout[index + 1]
+            # A wider gate reaches only 0.23 um into a diffusion that it shares with a narrower one (Act.c).
+            ax0, ax1 = left[2], right[3]
+            if index - 1 > 0 and layout[index - 2][4] < w:
+                ax0 = gx0 - 0.23
+            if index + 1 < len(layout) - 1 and layout[index + 2][4] < w:
+                ax1 = gx1 + 0.23
+            canvas.box(ACTIV, ax0, edge, ax1, edge + sign * w)
+            canvas.box(GATPOLY, gx0, edge - sign * 0.18, gx1, edge + sign * (w + 0.18))
+            gates.append((net, (gx0 + gx1) / 2, gx1 - gx0, w))
+    for index, part in enumerate(layout):
+        if part[0] == "d":
+            _, net, dx0, dx1, contacted = part
+            if not contacted:
+                continue
+            widths = [layout[k][4] for k in (index - 1, index + 1) if 0 <= k < len(layout)]
+            w = min(widths)
+            if index == 0:
+                cx = dx0 + 0.15
+            elif index == len(layout) - 1:
+                cx = dx1 - 0.15
+            else:
+                cx = (dx0 + dx1) / 2
+            ys = contact_positions(min(edge, edge + sign * w), max(edge, edge + sign * w))
+            for y in ys:
+                canvas.contact(cx, y)
+            canvas.box(METAL1, cx - 0.08, ys[0] - 0.13, cx + 0.08, ys[-1] + 0.13)
+            diffusions.append((net, snap(cx), ys))
+    if model == "p":
+        ws = max(g[3] for g in gates)
+        canvas.box(PSD, x0 - 0.18, min(edge, edge + sign * ws) - 0.3, x + 0.18, max(edge, edge + sign * ws) + 0.3)
+    return diffusions, gates
+
+
+
+
 
 # SPINES
 # Every via of the stack from a Metal2 track up to a spine; sensed nets climb to Metal5, the rest to Metal4.
@@ -308,10 +467,8 @@ def draw_leaf(library, name, rows, ports):
     return cell, height
 
 
-# COLUMN SLICE
-# Rows from the sense amplifier up to the array. A device lists its nets as diffusion, gate, diffusion, and
-# neighbours that share a diffusion are drawn as one strip (two names joined by a plus).
-COLSLICE = [
+# WRITE LOGIC OF THE SLICE
+LOGIC = [
     ("n", [("xw1n2+xw1n1", "n", 0.6, 0.13, ["vss", "din", "w1s", "we", "w1b"]),
            ("xdin", "n", 0.3, 0.13, ["dinb", "din", "vss"]),
            ("xw0n1+xw0n2", "n", 0.6, 0.13, ["w0b", "we", "w0s", "dinb", "vss"]),
@@ -321,90 +478,341 @@ COLSLICE = [
            ("xw0p1+xw0p2", "p", 0.6, 0.13, ["w0b", "we", "vddp", "dinb", "w0b"]),
            ("tap", "ntap", "vddp")]),
     ("p", [("xw1ip+xw0ip", "p", 0.6, 0.13, ["w1", "w1b", "vddp", "w0b", "w0"]),
-           ("xwp+xwpb", "p", 1.0, 0.13, ["sbl", "w1b", "vddp", "w0b", "sblb"]),
-           ("xsp1+xsp2", "p", 0.6, 0.13, ["vddp", "csel0", "idlep", "csel1", "idle"])]),
+           ("xsp1+xsp2", "p", 0.6, 0.13, ["vddp", "csel0", "idlep", "csel1", "idle"]),
+           ("xci0p+xci1p", "p", 0.6, 0.13, ["cselb0", "csel0", "vddp", "csel1", "cselb1"])]),
     ("n", [("xw1in+xw0in", "n", 0.3, 0.13, ["w1", "w1b", "vss", "w0b", "w0"]),
-           ("xwn+xwnb", "n", 0.5, 0.13, ["sbl", "w0", "vss", "w1", "sblb"]),
-           ("xsr+xsrb", "n", 0.3, 0.13, ["sbl", "idle", "vss", "idle", "sblb"]),
+           ("xsn1+xsn2", "n", 0.3, 0.13, ["idle", "csel0", "vss", "csel1", "idle"]),
+           ("xci0n+xci1n", "n", 0.3, 0.13, ["cselb0", "csel0", "vss", "csel1", "cselb1"]),
            ("tap", "ptap", "vss")]),
-    ("n", [("xsn1+xsn2", "n", 0.3, 0.13, ["idle", "csel0", "vss", "csel1", "idle"]),
-           ("xci0n+xci1n", "n", 0.3, 0.13, ["cselb0", "csel0", "vss", "csel1", "cselb1"])]),
-    ("p", [("xmp0+xmp1", "p", 0.4, 0.13, ["bl0", "cselb0", "sbl", "cselb1", "bl1"]),
-           ("xci0p+xci1p", "p", 0.6, 0.13, ["cselb0", "csel0", "vddp", "csel1", "cselb1"]),
-           ("xmpb0+xmpb1", "p", 0.4, 0.13, ["blb0", "cselb0", "sblb", "cselb1", "blb1"]),
-           ("tap", "ntap", "vddp")]),
-    ("n", [("xmn0+xmn1", "n", 0.4, 0.13, ["bl0", "csel0", "sbl", "csel1", "bl1"]),
-           ("xmnb0+xmnb1", "n", 0.4, 0.13, ["blb0", "csel0", "sblb", "csel1", "blb1"]),
-           ("tap", "ptap", "vss")]),
-    ("n", [("xpd0+xpdb0", "n", 0.3, 0.13, ["bl0", "pdis0", "vss", "pdis0", "blb0"]),
-           ("tap", "ptap", "vss"),
-           ("xpd1+xpdb1", "n", 0.3, 0.13, ["bl1", "pdis1", "vss", "pdis1", "blb1"])]),
-    ("nh", [("xcl0+xclb0", "nh", 0.3, 0.45, ["bl0", "clampv", "vss", "clampv", "blb0"]),
-            ("tap", "ptap", "vss"),
-            ("xcl1+xclb1", "nh", 0.3, 0.45, ["bl1", "clampv", "vss", "clampv", "blb1"])]),
 ]
-COLSLICE_PORTS = {
-    "sides": {"pdis0", "pdis1", "csel0", "csel1", "we", "din", "clampv", "vddp", "vss"},
-    "edges": {"bl0": "top", "blb0": "top", "bl1": "top", "blb1": "top", "sbl": "bottom", "sblb": "bottom"},
-    "slots": {"bl0": 1, "sbl": 3, "blb0": 5, "bl1": 8, "sblb": 10, "blb1": 12},
-    "sensed": {"bl0", "blb0", "bl1", "blb1", "sbl", "sblb"},
-}
+# slot numbers put each spine under the via tower that takes it into the core
+LOGIC_PORTS = {"sides": {"csel0", "csel1", "we", "din", "vddp", "vss"},
+               "edges": {n: "top" for n in ("w0", "w1", "w1b", "w0b", "idle", "cselb0", "cselb1", "csel0", "csel1")},
+               "slots": {"cselb0": 1, "csel0": 2, "w1b": 3, "w0": 4, "idle": 7, "w1": 9, "w0b": 10, "csel1": 11,
+                         "cselb1": 12},
+               "sensed": set()}
+
+
+def draw_slice(library):
+    cell = library.new_cell("hakea_colslice")
+    logic, logic_height = draw_leaf(library, "hakea_colslice_logic", LOGIC, LOGIC_PORTS)
+    base = 0.9
+    cell.add(gdstk.Reference(logic, (0, base)))
+    slot = {net: SLOTS[k] for net, k in LOGIC_PORTS["slots"].items()}
+    c = Canvas(cell)
+    width = WIDTH
+    m1 = lambda *points: c.wire(METAL1, points, 0.16)
+    m2 = lambda *points: c.wire(METAL2, points, 0.2)
+    m3 = lambda *points: c.wire(METAL3, points, 0.2)
+    m4 = lambda *points: c.wire(METAL4, points, 0.2)
+    m5 = lambda *points: c.wire(METAL5, points, 0.2)
+    y0 = base + logic_height
+
+    # ROWS
+    rd_top = y0 + 1.67
+    rp_bottom = rd_top + 1.3
+    mp_bottom = rp_bottom + 1.8
+    mn_bottom = mp_bottom + 0.4 + 2.1
+    pd_bottom = mn_bottom + 0.4 + 1.6
+    cl_bottom = pd_bottom + 0.3 + 1.0
+    top = cl_bottom + 0.3 + 0.75
+    strip(c, "n", 2.03, rd_top, "up", ["vss", ("w0", 0.5, 0.13), "sbl", ("idle", 0.3, 0.13), "vss", ("idle", 0.3, 0.13),
+                                      "sblb", ("w1", 0.5, 0.13), "vss"])
+    strip(c, "p", 2.54, rp_bottom, "down", ["sbl", ("w1b", 1.0, 0.13), "vddp", ("w0b", 1.0, 0.13), "sblb"])
+    for model, edge, gates in (("p", mp_bottom, ("cselb0", "cselb1")), ("n", mn_bottom, ("csel0", "csel1"))):
+        strip(c, model, 1.74, edge, "down", ["bl0", (gates[0], 0.4, 0.13), "sbl", (gates[1], 0.4, 0.13), "bl1"])
+        strip(c, model, 3.34, edge, "down", ["blb0", (gates[0], 0.4, 0.13), "sblb", (gates[1], 0.4, 0.13), "blb1"])
+    strip(c, "n", 0.62, pd_bottom, "down", ["bl0", ("pdis0", 0.3, 0.13), ("vss", 1.02), ("pdis0", 0.3, 0.13), "blb0"])
+    strip(c, "n", 3.82, pd_bottom, "down", ["bl1", ("pdis1", 0.3, 0.13), ("vss", 1.02), ("pdis1", 0.3, 0.13), "blb1"])
+    strip(c, "n", 0.62, cl_bottom, "down", ["bl0", ("clampv", 0.3, 0.45), "vss", ("clampv", 0.3, 0.45), "blb0"])
+    strip(c, "n", 3.82, cl_bottom, "down", ["bl1", ("clampv", 0.3, 0.45), "vss", ("clampv", 0.3, 0.45), "blb1"])
+    c.box(THICKGATEOX, 0.2, cl_bottom - 0.52, 6.2, cl_bottom + 1.12)
+    c.box(NWELL, -0.15, rp_bottom - 0.31, width + 0.15, mp_bottom + 0.4 + 0.31)
+    c.tap("ntap", 0.3, mp_bottom, 0.7, mp_bottom + 0.4)
+    c.tap("ptap", 2.95, pd_bottom, 3.45, pd_bottom + 0.3)
+    c.box(PSD, 1.56, rp_bottom + 1.0, 4.84, mp_bottom)
+
+    # PORTS OF THE LOGIC, RAISED TO THE TOP CELL
+    for label in list(logic.labels):
+        if label.text in LOGIC_PORTS["sides"] and label.layer == METAL2[0]:
+            c.label(METAL2, label.text, label.origin[0], label.origin[1] + base)
+        logic.remove(label)
+    track = {label: y + base for label, y in (("vss", 0.45), ("vddp", 4.74))}
+
+    # SENSED NODES
+    rp_top, mp_top, mn_top = rp_bottom + 1.0, mp_bottom + 0.4, mn_bottom + 0.4
+    pd_top, cl_top = pd_bottom + 0.3, cl_bottom + 0.3
+    stack_y = y0 + 0.87
+    # The two Metal5 runs across the logic are kept 3.7 um apart, because their coupling adds to both sensed nodes.
+    for low, high, run in ((2.69, 2.4, 1.371), (3.71, 4.0, 5.028)):
+        m2((low, 0.0), (low, 0.45), (run, 0.45))
+        c.climb(run, 0.45, 2, 5)
+        m5((run, 0.45), (run, stack_y), (low, stack_y))
+        c.climb(low, stack_y, 2, 5)
+        c.via1(low, rd_top - 0.15, reach=-0.25)
+        c.via1(low, rp_bottom + 0.16)
+        c.via1(high, mp_bottom + 0.2, reach=-0.2)
+        c.via1(high, mn_bottom + 0.2, reach=0.2)
+        m2((low, stack_y), (low, mp_bottom - 0.4), (high, mp_bottom - 0.4), (high, mn_bottom + 0.2))
+
+    # WRITE DRIVER AND RESET GATES
+    la, lb = rd_top + 0.3, rp_bottom - 0.3
+    for x, y in ((2.435, la), (2.945, la), (3.455, la), (3.965, la), (2.945, lb), (3.455, lb)):
+        c.gate_contact(x, y)
+    for x in (2.435, 2.945, 3.455, 3.965):
+        c.poly(x, 0.13, rd_top, la + 0.15)
+    for x in (2.945, 3.455):
+        c.poly(x, 0.13, lb - 0.15, rp_bottom)
+    m1((2.435, la), (2.057, la)); m1((2.945, la), (3.455, la)); m1((3.965, la), (4.343, la))
+    m1((2.945, lb), (1.6, lb)); m1((3.455, lb), (4.8, lb))
+
+    # MUX GATES
+    l1, l2, l3, l4 = mp_top + 0.3, mp_top + 0.7, mp_top + 1.4, mp_top + 1.8
+    for xs, y in (((2.145, 3.745), l1), ((2.655, 4.255), l2)):
+        for x in xs:
+            c.gate_contact(x, y)
+            c.poly(x, 0.13, mp_top, y + 0.15)
+    for xs, y in (((2.655, 4.255), l3), ((2.145, 3.745), l4)):
+        for x in xs:
+            c.gate_contact(x, y)
+            c.poly(x, 0.13, y - 0.15, mn_bottom)
+    m1((0.686, l1), (3.745, l1)); m1((2.655, l2), (5.714, l2))
+    m1((2.655, l3), (5.257, l3)); m1((1.143, l4), (3.745, l4))
+
+    # SIGNALS FROM THE LOGIC
+    for net, y in (("cselb0", l1), ("csel0", l4), ("w1b", lb), ("w0", la), ("w1", la), ("w0b", lb), ("csel1", l3),
+                   ("cselb1", l2)):
+        x = slot[net]
+        m4((x, y0), (x, y))
+        c.climb(x, y, 1, 4)
+    m4((slot["idle"], y0), (slot["idle"], y0 + 0.17), (3.2, y0 + 0.17), (3.2, la))
+    c.climb(3.2, la, 1, 4)
+
+    # BITLINES
+    yj2, yj1 = mn_top + 0.45, mn_top + 0.9
+    for x in (1.89, 2.91, 3.49, 4.51):
+        c.via1(x, mp_bottom + 0.2, reach=-0.2)
+        c.via1(x, mn_bottom + 0.2, reach=0.2)
+    for x in (0.77, 2.43, 3.97, 5.63):
+        c.via1(x, pd_bottom + 0.15, reach=0.2)
+        c.via1(x, cl_bottom + 0.15, reach=-0.2)
+        c.label(METAL2, {0.77: "bl0", 2.43: "blb0", 3.97: "bl1", 5.63: "blb1"}[x], x, top - 0.1)
+    m2((1.89, mp_bottom + 0.2), (1.89, yj1), (0.77, yj1), (0.77, top))
+    m2((2.91, mp_bottom + 0.2), (2.91, yj1), (3.97, yj1), (3.97, top))
+    for low, high in ((3.49, 2.43), (4.51, 5.63)):
+        m2((low, mp_bottom + 0.2), (low, yj2))
+        c.via2(low, yj2); c.via2(high, yj2)
+        m3((low, yj2), (high, yj2))
+        m2((high, yj2), (high, top))
+
+    # PREDISCHARGE AND CLAMPS
+    ypd, yvss, ycl = pd_bottom - 0.3, pd_top + 0.5, cl_top + 0.3
+    for x in (1.025, 2.175, 4.225, 5.375):
+        c.gate_contact(x, ypd)
+        c.poly(x, 0.13, ypd, pd_bottom)
+    m1((0.0, ypd), (2.175, ypd)); m1((4.225, ypd), (width, ypd))
+    c.label(METAL1, "pdis0", 0.05, ypd); c.label(METAL1, "pdis1", width - 0.05, ypd)
+    for x in (1.185, 2.015, 4.385, 5.215):
+        c.gate_contact(x, ycl)
+        c.box(GATPOLY, x - 0.225, cl_top, x + 0.225, ycl + 0.15)
+    m1((1.185, ycl), (width, ycl))
+    c.label(METAL1, "clampv", width - 0.05, ycl)
+    c.box(METAL1, 0, yvss - 0.11, width, yvss + 0.11)
+    for x in (1.6, 4.8):
+        m1((x, pd_bottom + 0.15), (x, yvss)); m1((x, cl_bottom + 0.15), (x, yvss))
+    m1((3.2, pd_bottom + 0.15), (3.2, yvss))
+
+    # SUPPLIES OF THE CORE
+    c.box(METAL1, 0, y0 + 0.2, width, y0 + 0.5)
+    for x in (2.18, 3.2, 4.22):
+        m1((x, rd_top - 0.25), (x, y0 + 0.35))
+    yv = rp_top + 0.35
+    c.box(METAL1, 0, yv - 0.11, width, yv + 0.11)
+    m1((3.2, rp_top - 0.16), (3.2, yv))
+    m1((0.45, mp_bottom + 0.2), (0.45, yv))
+    c.via2(0.15, track["vddp"]); c.climb(0.15, yv, 1, 3)
+    m3((0.15, track["vddp"]), (0.15, yv))
+    c.climb(6.25, track["vss"], 2, 5); c.climb(6.25, y0 + 0.35, 1, 5); c.climb(6.25, yvss, 1, 5)
+    m5((6.25, track["vss"]), (6.25, yvss))
+
+    # PORTS TO THE SENSE AMPLIFIER
+    c.label(METAL2, "sbl", 2.69, 0.1)
+    c.label(METAL2, "sblb", 3.71, 0.1)
+    return cell, top
+
 
 # SENSE AMPLIFIER
-# The rows are mirror images about the middle, with a and b exchanged, but for the enable and output
-# devices. The input pair is A B B A on a shared tail with a dummy at both ends. Each dummy has all
-# three terminals on tail, so it carries no current, and each drain of A faces a drain of B.
-SENSE = [
-    ("n", [("tap", "ptap", "vss"),
-           ("xsen", "n", 0.6, 0.13, ["saeb", "sae", "vss"]),
-           ("xon", "n", 0.8, 0.13, ["vss", "holdb", "dout"]),
-           ("tap", "ptap", "vss")]),
-    ("n", [("xqna", "n", 0.6, 0.13, ["vss", "outa", "hold"]),
-           ("xqnb", "n", 0.3, 0.13, ["hold", "holdb", "vss"]),
-           ("xbnb", "n", 0.3, 0.13, ["vss", "hold", "holdb"]),
-           ("xbna", "n", 0.6, 0.13, ["holdb", "outb", "vss"])]),
-    ("n", [("xrma+xrsa", "n", 0.3, 0.13, ["mida", "saeb", "vss", "saeb", "outa"]),
-           ("xlna+xlnb", "n", 0.6, 0.13, ["outa", "outb", "vss", "outa", "outb"]),
-           ("xrsb+xrmb", "n", 0.3, 0.13, ["outb", "saeb", "vss", "saeb", "midb"])]),
-    ("p", [("xqpa+xqpb", "p", 0.8, 0.13, ["vddp", "outa", "holdp", "holdb", "hold"]),
-           ("xlpa", "p", 1.0, 0.13, ["mida", "outb", "outa"]),
-           ("xtail", "p", 3.0, 0.13, ["vddp", "saeb", "tail"]),
-           ("xlpb", "p", 1.0, 0.13, ["outb", "outa", "midb"]),
-           ("xbpb+xbpa", "p", 0.8, 0.13, ["holdb", "hold", "holdbp", "outb", "vddp"])]),
-    ("p", [("dummy+xina1", "p", 1.0, 0.3, ["tail", "tail", "tail", "sbl", "mida"]),
-           ("xinb1+xinb2", "p", 1.0, 0.3, ["midb", "sblb", "tail", "sblb", "midb"]),
-           ("xina2+dummy", "p", 1.0, 0.3, ["mida", "sbl", "tail", "tail", "tail"])]),
-    ("p", [("xsep", "p", 1.2, 0.13, ["saeb", "sae", "vddp"]),
-           ("tap", "ntap", "vddp"),
-           ("xop", "p", 1.6, 0.13, ["vddp", "holdb", "dout"])]),
-]
-SENSE_PORTS = {
-    "sides": {"sae", "vddp", "vss"},
-    "edges": {"sbl": "top", "sblb": "top", "dout": "bottom"},
-    "slots": {"sbl": 3, "sblb": 10},
-    "sensed": {"sbl", "sblb", "mida", "midb", "outa", "outb"},
-    "pitch": 0.62,
-    "pairs": [("mida", "midb"), ("outa", "outb"), ("hold", "holdb"), ("holdp", "holdbp"), ("sbl", "sblb")],
-}
+# Input-pair gates by net. The pair is A B B A in three strips: dummy and A, the two B fingers, A and dummy.
+INPUT_GATES = {"sbl": (1.67, 4.73), "sblb": (2.86, 3.54)}
+
+
+def draw_sense(library):
+    cell = library.new_cell("hakea_sense")
+    c = Canvas(cell)
+    width, top = WIDTH, 13.05
+    m1 = lambda *points: c.wire(METAL1, points, 0.16)
+    m2 = lambda *points: c.wire(METAL2, points, 0.2)
+    m3 = lambda *points: c.wire(METAL3, points, 0.2)
+
+    # OUTPUT STAGE
+    pout_edge, nout_edge = 2.1, 3.1
+    strip(c, "p", 0.2, pout_edge, "up", ["saeb", ("sae", 1.2, 0.13), "vddp"])
+    strip(c, "p", 1.775, pout_edge, "up", ["holdb", ("hold", 0.8, 0.13), ("holdbp", None, False), ("outb", 0.8, 0.13),
+                                          ("vddp", 0.89), ("outa", 0.8, 0.13), ("holdp", None, False),
+                                          ("holdb", 0.8, 0.13), "hold"])
+    strip(c, "p", 5.39, pout_edge, "up", ["vddp", ("holdb", 1.6, 0.13), "dout"])
+    strip(c, "n", 0.2, nout_edge, "down", ["saeb", ("sae", 0.6, 0.13), "vss"])
+    strip(c, "n", 1.775, nout_edge, "down", ["vss", ("hold", 0.3, 0.13), "holdb", ("outb", 0.6, 0.13), ("vss", 0.89),
+                                            ("outa", 0.6, 0.13), "hold", ("holdb", 0.3, 0.13), "vss"])
+    strip(c, "n", 5.39, nout_edge, "down", ["vss", ("holdb", 0.8, 0.13), "dout"])
+
+    # CORE
+    nl_edge, pl_edge, pp_edge = 5.6, 7, 10.4
+    strip(c, "n", 0.755, nl_edge, "up", ["mida", ("saeb", 0.3, 0.13), "vss", ("saeb", 0.3, 0.13), "outa"])
+    strip(c, "n", 2.285, nl_edge, "up", ["vss", ("outb", 0.6, 0.13), "outa"])
+    strip(c, "n", 3.305, nl_edge, "up", ["outb", ("outa", 0.6, 0.13), "vss"])
+    strip(c, "n", 4.325, nl_edge, "up", ["outb", ("saeb", 0.3, 0.13), "vss", ("saeb", 0.3, 0.13), "midb"])
+    strip(c, "p", 0.755, pl_edge, "down", ["tail", ("saeb", 0.75, 0.13), "vddp", ("saeb", 0.75, 0.13), "tail"])
+    strip(c, "p", 2.285, pl_edge, "down", ["mida", ("outb", 1.0, 0.13), "outa"])
+    strip(c, "p", 3.305, pl_edge, "down", ["outb", ("outa", 1.0, 0.13), "midb"])
+    strip(c, "p", 4.325, pl_edge, "down", ["tail", ("saeb", 0.75, 0.13), "vddp", ("saeb", 0.75, 0.13), "tail"])
+    strip(c, "p", 0.5, pp_edge, "down", ["tail", ("tail", 1.0, 0.3), "tail", ("sbl", 1.0, 0.3), "mida"])
+    strip(c, "p", 2.37, pp_edge, "down", ["midb", ("sblb", 1.0, 0.3), "tail", ("sblb", 1.0, 0.3), "midb"])
+    strip(c, "p", 4.24, pp_edge, "down", ["mida", ("sbl", 1.0, 0.3), "tail", ("tail", 1.0, 0.3), "tail"])
+
+    # WELLS AND TAPS
+    c.box(NWELL, -0.15, 0.0, width + 0.15, pout_edge + 0.31)
+    c.box(NWELL, -0.15, pl_edge - 0.31, width + 0.15, top + 0.1)
+    c.tap("ntap", 1.4, 0.45, 5.0, 0.75)
+    c.tap("ptap", 0.2, 4.3, 2.5, 4.6)
+    c.tap("ptap", 3.9, 4.3, 6.2, 4.6)
+    c.tap("ntap", 0.2, 12.5, 6.2, 12.8)
+
+    # POLY COLUMNS
+    for x in (2.69, 3.71):
+        c.poly(x, 0.13, 1.12, 8.18)
+    for x in (2.18, 4.22):
+        c.poly(x, 0.13, 1.12, 3.58)
+    c.poly(5.795, 0.13, 0.32, 4.08)
+    c.poly(0.605, 0.13, 0.72, 3.88)
+    for x in (1.16, 1.67, 4.73, 5.24):
+        c.poly(x, 0.13, 5.12, 7.93)
+    for x, high in ((0.99, 11.85), (5.41, 11.85)):
+        c.poly(x, 0.3, 11.3, high)
+
+    # GATE CONTACTS
+    for x, y in ((2.69, 6.7), (3.71, 5.9), (1.16, 6.7), (1.67, 6.7), (4.73, 6.7), (5.24, 6.7), (2.18, 2.8), (4.22, 2.4),
+                 (5.795, 2.4), (0.605, 2.6), (0.99, 11.7), (5.41, 11.7)):
+        c.gate_contact(x, y)
+
+    # SUPPLIES
+    c.box(METAL1, 0, 0, width, 0.4)
+    c.box(METAL1, 0, 4.3, width, 4.6)
+    c.box(METAL1, 1.4, 0.3, 5.0, 0.6)
+    for x, y in ((3.2, 1.53), (5.54, 0.79), (0.86, 1.06)):
+        m1((x, y), (x, 0.2))
+    for x, y in ((1.925, 3.25), (3.2, 3.4), (4.475, 3.25), (5.54, 3.67), (0.86, 3.4), (1.415, 5.45), (2.435, 5.3),
+                 (3.965, 5.3), (4.985, 5.45)):
+        m1((x, y), (x, 4.45))
+    for x in (1.415, 4.985):
+        c.via1(x, 7.205)
+        m2((x, 7.205), (x, 0.2))
+        c.via1(x, 0.2, "h")
+    c.tower(0.2, 0.2)
+    c.tower(0.55, 12.65)
+    c.wire(METAL4, [(0.2, 0.2), (0.2, 12.65), (0.55, 12.65)], 0.2)
+
+    # OUTPUT LATCH
+    c.via1(2.435, 3.25, reach=0.3); c.via1(1.925, 1.87); c.via1(2.435, 2.4, "h")
+    m2((1.925, 1.87), (1.925, 2.4), (2.435, 2.4), (2.435, 3.25))
+    m1((2.435, 2.4), (5.795, 2.4))
+    c.via1(3.965, 3.25, reach=0.3); c.via1(3.965, 2.8, "h"); c.via1(4.475, 1.87); c.via1(4.475, 2.8, "h")
+    m2((3.965, 3.25), (3.965, 2.8)); m2((4.475, 1.87), (4.475, 2.8))
+    m1((2.18, 2.8), (4.475, 2.8))
+    c.via1(6.05, 3.33); c.via1(6.05, 1.81)
+    m2((6.05, 3.33), (6.05, 0.1))
+
+    # SENSE ENABLE
+    c.via1(0.35, 1.74); c.via1(0.35, 3.25, reach=0.3)
+    m1((0.0, 2.6), (0.605, 2.6))
+    m2((0.35, 1.74), (0.35, 6.7))
+    c.stack(0.35, 6.7); c.stack(6.05, 6.7)
+    m1((0.35, 6.7), (1.67, 6.7)); m1((4.73, 6.7), (6.05, 6.7))
+    m3((0.35, 6.7), (6.05, 6.7))
+    m2((6.05, 6.7), (6.05, 5.3))  # mirrors the rising sense enable beside mida
+
+    # LATCH
+    # The two verticals run 1.2 um apart and the two crossings 0.8 um apart, because the coupling between
+    # outa and outb counts twice while the latch regenerates.
+    for column, jog, y, across in ((2.945, 2.6, 5.9, 3.71), (3.455, 3.8, 6.7, 2.69)):
+        c.via1(column, 7.16); c.via1(column, 5.3, reach=-0.2); c.via1(jog, y)
+        m2((column, 7.16), (column, 6.95), (jog, 6.95), (jog, 5.45))
+        m2((column, 5.45), (column, 5.3))
+        m1((jog, y), (across, y))
+    c.via1(1.925, 5.45, reach=-0.25); m2((1.925, 5.45), (2.945, 5.45))
+    c.via1(4.475, 5.45, reach=-0.25); m2((4.475, 5.45), (3.455, 5.45))
+
+    # TAIL
+    for low, high, riser, pp_tail in ((0.905, 1.925, 1.33, 1.33), (4.475, 5.495, 5.07, 5.07)):
+        m1((low, 7.545), (low, 8.1), (high, 8.1), (high, 7.545))
+        c.via1(riser, 8.1); c.via1(pp_tail, 10.56)
+        m2((riser, 8.1), (riser, 10.56))
+        c.via2(riser, 9.95)
+    c.via1(3.2, 10.56); m2((3.2, 10.56), (3.2, 9.95)); c.via2(3.2, 9.95)
+    m3((1.33, 9.95), (5.07, 9.95))
+    m1((0.65, 11.24), (0.65, 11.7), (1.33, 11.7), (1.33, 11.24))
+    m1((5.07, 11.24), (5.07, 11.7), (5.75, 11.7), (5.75, 11.24))
+
+    # MIDDLE NODES
+    for x in (2.01, 4.39, 2.52, 3.88):
+        c.via1(x, 10.56)
+    m2((2.01, 10.56), (2.01, 9), (4.39, 9), (4.39, 10.56))
+    m2((2.52, 10.56), (2.52, 9.5), (3.965, 9.5)); m2((3.88, 10.56), (3.88, 9.5))
+    c.via1(2.435, 9, "h"); c.via1(3.965, 9.5)
+    m1((2.435, 9), (2.435, 7.84)); m1((3.965, 9.5), (3.965, 7.84))
+    for column, outer in ((2.435, 0.905), (3.965, 5.495)):
+        m1((column, 8.55), (outer, 8.55))
+        c.via1(outer, 8.55); c.via1(outer, 5.45, reach=-0.25)
+        m2((outer, 8.55), (outer, 5.45))
+
+    # INPUTS
+    # Each input has its own contact row above the pair and leaves at the top on Metal2, where the slice's
+    # sbl and sblb arrive.
+    for net, y, port in (("sblb", 11.7, 3.71), ("sbl", 12.1, 2.69)):
+        gates = INPUT_GATES[net]
+        for x in gates:
+            c.gate_contact(x, y)
+            c.poly(x, 0.3, 11.3, y + 0.15)
+        m1((min(gates + (port,)), y), (max(gates + (port,)), y))
+        c.via1(port, y, "h")
+        m2((port, y), (port, top - 0.1))
+        c.label(METAL2, net, port, top - 0.15)
+
+    # PORTS
+    c.label(METAL1, "sae", 0.05, 2.6)
+    c.label(METAL2, "dout", 6.05, 0.1)
+    c.label(METAL1, "vddp", 0.1, 0.2)
+    c.label(METAL1, "vss", 0.1, 4.45)
+    return cell, top
 
 
 def main():
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout")
     folder.mkdir(parents=True, exist_ok=True)
     cells = {}
-    for name, rows, ports in (("hakea_colslice", COLSLICE, COLSLICE_PORTS), ("hakea_sense", SENSE, SENSE_PORTS)):
+    for name, draw in (("hakea_colslice", draw_slice), ("hakea_sense", draw_sense)):
         library = gdstk.Library(unit=1e-6, precision=1e-9)
-        cell, height = draw_leaf(library, name, rows, ports)
+        cell, height = draw(library)
         library.write_gds(folder / f"{name}.gds")
-        cells[name] = (cell, height)
+        cells[name] = (library, cell, height)
         print(f"{name}: {WIDTH:.2f} x {height:.2f} um")
 
     # TWO-COLUMN PERIPHERY
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     top = library.new_cell("hakea_column")
-    sense, sense_height = cells["hakea_sense"]
-    slice_, _ = cells["hakea_colslice"]
-    library.add(sense, slice_)
+    _, sense, sense_height = cells["hakea_sense"]
+    slice_library, slice_, _ = cells["hakea_colslice"]
+    library.add(sense, *slice_library.cells)
     top.add(gdstk.Reference(sense, (0, 0)))
     top.add(gdstk.Reference(slice_, (0, sense_height)))
     library.write_gds(folder / "hakea_column.gds")
