@@ -105,49 +105,53 @@ Column layout
 
 The column slice (``hakea_colslice``) and the sense amplifier (``hakea_sense``) are drawn by
 ``layout/draw_column.py`` with gdstk. ``hakea_column`` places the sense amplifier under the slice, so ``sbl`` and
-``sblb`` meet at the common edge. The GDS goes to ``build/layout`` and is never committed; the picture of
-``hakea_column`` beside these notes is drawn from it by ``scripts/layout_png.py`` with KLayout's layout view.
+``sblb`` meet at the common edge on Metal2 (x = 2.69 and 3.71 um). The GDS goes to ``build/layout`` and is never
+committed; the picture of ``hakea_column`` beside these notes is drawn from it by ``scripts/layout_png.py`` with
+KLayout's layout view.
 
 *Pitch.* No array layout exists yet, so the column pitch comes from an estimate of the 4T cell. Its widest row is
 the cross-coupled pair of 1/0.8 um sg13_hv_pmos pull-ups sharing their VCELL source: 0.34 um for each drain
 contact, 0.8 um for each gate and 0.38 um for the shared source, 2.66 um of active in all, and 0.21 um to the
 mirrored neighbour inside the row's common n-well, about 2.9 um. The two 0.3/0.13 um access devices and the two
-bitlines on Metal2 (0.41 um pitch) fit within that width. We take a column pitch of 3.2 um, which leaves room for the
-cross-coupling and the well tie, so each leaf is 6.4 um wide.
+bitlines on Metal2 (0.41 um pitch) fit within that width. We take a column pitch of 3.2 um, so each leaf is 6.4 um
+wide. The slice takes the bitlines at x = 0.77, 2.43, 3.97 and 5.63 um (``bl0``, ``blb0``, ``bl1``, ``blb1``).
 
-*Floorplan.* Both leaves are rows of devices with a routing channel below and above each row. A row holds NMOS or
-PMOS only; the PMOS rows of a leaf share one n-well, which overhangs the leaf's sides by 0.15 um and merges with a
-neighbour's. Devices that share a diffusion net are drawn as one strip (the mux pair of a column, the
-predischarge and clamp pairs, the stacked NAND devices). Each gate is contacted above its row and each diffusion
-below it, so a channel holds the gate nets of the row below and the diffusion nets of the row above, on Metal2
-tracks that nets share where they do not overlap. Metal1 stubs run straight from the terminals to the tracks.
-Nets that reach more than one channel, or a port on the leaf's edge, have a vertical spine on one of fourteen
-slots, seven to a column pitch. The sensed nets (the four bitlines, ``sbl`` and ``sblb``, and the StrongARM's
-``mida``, ``midb``, ``outa`` and ``outb``) have Metal5 to themselves; every other spine runs on Metal4. Control
-inputs and supplies cross the whole width on Metal2, so slices abut.
+*Sense amplifier.* The StrongARM is a hand-placed core of five rows, mirror-symmetric about the middle of the leaf
+with a and b exchanged, so that ``mida`` and ``midb`` and ``outa`` and ``outb`` see the same wiring. From the top:
 
-The slice runs, from the sense amplifier up: the write NANDs and the ``din`` inverter, their PMOS, the write-data
-inverters with the write driver and the ``idle`` gate, the write pull-downs with the sensed-node resets, the
-``idle`` and select inverters, the PMOS mux, the NMOS mux, predischarge, and the thick-oxide clamps next to the
-array. The bitline spines therefore stop at the mux, and only ``sbl`` and ``sblb`` cross the write logic.
+- The input pair, A B B A in three strips on a shared tail: a tail-tied dummy and an A finger, the two B fingers,
+  an A finger and a dummy. Every A drain faces a B drain. ``sbl`` and ``sblb`` have one contact row each above
+  the pair.
+- A channel with the ``mida`` and ``midb`` buses on Metal2, the tail on Metal3 and the tail-device supply on Metal2.
+- The latch PMOS in the middle, with the 3 um tail device folded into two 0.75 um fingers on each side.
+- A 1.4 um gap with the cross-coupling: the two verticals run 1.2 um apart and the two crossings 0.8 um apart.
+- The latch NMOS under the latch PMOS on the same poly, with the reset devices under the tail fingers on the
+  same ``saeb`` poly.
 
-*Input pair.* The four 1/0.3 um fingers lie in one row as dummy, A, B, B, A, dummy: a single A finger at each end,
-whose tail side faces the dummy, and the two B fingers as one strip on a shared tail between them. Each dummy has
-drain, gate and source on ``tail``, so it carries no current and LVS drops it. Every A drain then faces a B drain
-across 0.21 um, and ``mida`` and ``midb`` each have two outer diffusions. The other rows are mirror images about
-the middle with a and b exchanged, but for the enable and output devices; the a and b nets take mirrored spine
-slots, and their tracks in a channel are either mirror images on one track or equal in length and a track apart.
+The output latch (two NOR gates as one strip), the output driver and the sense-enable inverter lie in two rows
+under the core. ``outa`` and ``outb`` reach the output latch on the latch's own gate poly. Sizes are the
+schematic's; the tail device and the input pair are drawn as fingers, which LVS merges.
+
+*Column slice.* The write logic (the ``din`` inverter, the two write NANDs, the write-data and select inverters and
+the ``idle`` NOR) keeps the row generator of the first layout, as a block at the bottom of the slice whose nine
+outputs leave on Metal4 at its top. Everything that touches the sensed node is hand-placed above it, from the bottom:
+the write pull-downs and sensed-node resets as one strip that shares ``sbl`` and ``sblb``, the write pull-ups, the
+PMOS mux, the NMOS mux, predischarge and the thick-oxide clamps. The bitlines are straight Metal2 lines from the
+array edge to the predischarge and mux, with a 1.1 um jog above the mux (``blb0`` and ``blb1`` jog on Metal3).
+``sbl`` and ``sblb`` cross the write logic on Metal5, 3.7 um apart, because their coupling adds to both sensed
+nodes.
 
 *Checks.* ``signoff run signoff/hakea_column.toml`` (build/signoff/hakea_column) gives zero DRC errors in the kit's
-deck on both leaves and an LVS match (44 devices and 15 ports in the slice, 25 devices and 6 ports in the sense
-amplifier, whose dummies are dropped). ``scripts/kit_rules.py`` finds LU.b and the wide-metal spacing rules held on both leaves and the
-pair. The leaves are 6.40 by 35.33 um and 6.40 by 37.48 um.
+deck on both leaves, an LVS match on both, and catches the planted layout fault (the outer A finger contacted on the
+``sblb`` row). ``scripts/kit_rules.py`` finds LU.b and the wide-metal spacing rules held on both leaves and on the
+column. The slice is 6.40 by 30.59 um and the sense amplifier 6.40 by 13.05 um (37.5 um before).
 
-*Sensed node.* The schematic gave the slice 1 fF of estimated wire on ``sbl`` and ``sblb``. Magic's extraction puts
-3.5 fF on ``bl0``, 7.0 fF on ``sbl`` and 1.9 fF on the sense amplifier's ``sbl``, about 10.5 fF of wiring on the
-sensed node of column 0 once the 0.9 fF between ``bl0`` and ``sbl`` is counted once. With a 1 uA current into
-``sbl`` and the slope taken between 3.6 and 4.6 ns, the sensecap circuit gives 29.1 fF with the drawn leaves
-against 20.2 fF with their schematics (typical), so the drawn node is 2.1 fF over the read budget's 27 fF.
+*Sensed node.* With a 1 uA current into ``sbl`` and the slope taken between 3.6 and 4.6 ns, the sensecap circuit
+gives 25.0 fF with the drawn leaves against 20.2 fF with their schematics (typical, one run each,
+build/sim-sensecap-compact and build/sim-sensecap-schematic), against the read budget's 27 fF. The first layout gave
+29.1 fF. In the extracted slice ``sbl`` carries 4.7 fF of wiring and ``bl0`` 1.7 fF, counting the 0.5 fF between them
+once. About 0.6 fF of ``sbl`` is coupling to ``sblb`` and 0.5 fF to the other column's bitline, where ``sbl`` runs
+between the two bitlines of its mux.
 
 *Results of the leaves' own rows* (hakea_column, extracted, build/signoff/hakea_column):
 
@@ -162,40 +166,46 @@ against 20.2 fF with their schematics (typical), so the drawn node is 2.1 fF ove
      - schematic, slow
    * - sense_decision (ns)
      - 0.4
-     - 0.503
-     - 0.853
-     - 0.364
+     - 0.257
+     - 0.412
+     - 0.195
      - 0.376
    * - slice_return (ns)
      - 0.5
-     - 0.251
-     - 0.397
-     - 0.192
+     - 0.214
+     - 0.340
+     - 0.163
      - 0.313
 
-SAE to DOUT in the same bench is 1.03, 2.06 and 0.67 ns (typical, slow, fast) against 0.93 ns on the schematic at
-slow. The readpath bench at typical (one run each, build/sim-readpath and build/sim-readpath-schematic) gives 41.1 mV
-at SAE and 0.954 ns from SAE to DOUT with the extracted leaves, against 62.2 mV and 0.465 ns with their schematics,
-with no read or write error in either.
+SAE to DOUT in the same bench is 0.52, 0.96 and 0.34 ns (typical, slow, fast) against 0.93 ns on the schematic at
+slow. The extracted sense amplifier carries 1.8 fF of wiring on ``outa`` and on ``outb`` (0.6 fF of it between them),
+3.3 and 3.1 fF on ``mida`` and ``midb`` (0.9 fF between them), 3.1 fF on ``saeb`` and 3.7 fF on the tail. Without any
+wiring the extracted devices decide in 0.297 ns at slow, against 0.376 ns for the schematic, because shared
+diffusions are smaller than the schematic's junctions. On the cut before the latch gap grew, removing only the
+0.74 fF between ``outa`` and ``outb`` gave 0.376 ns instead of 0.410 ns.
+
+The readpath bench (one run each, build/sim-readpath-compact-typical, build/sim-readpath-compact and
+build/sim-readpath-schematic-slow) gives 63.7 mV at SAE and 0.475 ns from SAE to DOUT at typical with the drawn
+leaves, and 13.5 mV and 1.017 ns at slow against 16.8 mV and 0.931 ns with their schematics, with no read or write
+error in any run.
 
 Failures met while drawing:
 
-- **The read of a 0 decided wrong on the first extracted sense amplifier** (sense_decision, slow, 20 mV). Every net
-  had its own tracks, packed in left-edge order, so ``outa`` and ``outb`` ran side by side in five channels with
-  4.3 fF between them, and ``mida`` carried 3 fF more than ``midb``. The a and b nets now take mirrored slots, and a
-  pair's tracks are mirror images on one track or a track apart. The outputs came down to about 9 fF each and both
-  reads decide right, at 0.85 ns.
-- **Dummies on vddp loaded only one side of the input pair.** With A B B A as two strips and vddp dummies at the
-  ends, the outer A drains faced the dummies (1.8 fF to vddp against 0.4 fF on ``midb``). The dummies now sit on
-  ``tail``, at the outside of single A fingers, so each A drain faces a B drain.
-- **Spines ran out of slots in the slice** where the bitlines start at the mux and the write logic's nets end. Only
-  the sensed nets stay on their own metal, and other spines move to Metal4; the select inverters have a row of
-  their own below the mux.
-- **Metal3 landing pads 0.28 um wide broke M3.b** where two Metal4 spines on neighbouring slots meet tracks at the
-  same height. The pads are 0.2 by 0.74 um, which keeps Metal3's minimum area.
-- **TGO.b and TGO.e at the clamp row,** where a substrate tie split the thick oxide into two pieces; one thick-oxide
-  shape now covers the row. **pSD.k** failed on the taps' implant (0.24 um2 against 0.25), which is now 0.1 um
-  larger on each side.
+- **The read of a 0 decided wrong on the first compact core** (sense_decision, typical and slow, 20 mV). The enable
+  inverter sat at the left end of the latch rows and the ``mida`` reset was reached from the left, so ``mida`` carried
+  3.17 fF against 2.83 fF on ``midb``. In the same bench at slow, 0.1 fF more on one mid node changes the gap between
+  the two reads by about 40 ps, so the mid nodes must match to a few hundredths of a femtofarad. The core is now
+  mirror-symmetric about the middle of the leaf and the enable inverter sits in the output rows.
+- **The rising sense enable coupled into ``mida`` only** (0.23 against 0.13 fF, 0.446 ns at slow). A dummy ``saeb``
+  riser beside ``midb`` mirrors it.
+- **Metal1 crossings 0.4 um apart coupled ``outa`` and ``outb``**, in Magic's model 0.16 fF for each um of run at
+  that spacing. The latch gap grew from 1.0 to 1.4 um.
+- **The first layout was drawn as rows with a channel of Metal2 tracks above and below each row**, with a spine for
+  every net that spans two channels. That put about 9 fF on ``outa`` and ``outb`` and 7 fF on ``sbl``, and reordering
+  the rows of the slice or moving the sensed spines to Metal3 saved less than 0.5 fF, which led to the hand-placed
+  cores above.
+- **Via towers beside a Metal4 spine** shorted ``sbl`` to ``csel0`` when the Metal5 runs first ended beside the logic
+  block's spines; they now climb at the two places left free between spines.
 - **The sensecap bench reads 115 fF with the drawn leaves.** Its first threshold (10 mV on ``sbl``) is crossed at 1 ns
   by the kick of ``csel0`` and ``cselb0`` through the drawn coupling, before the test current starts at 3 ns. The
-  slope after 3.1 ns gives the 29.1 fF above.
+  figures above take the slope between 3.6 and 4.6 ns in a copy of the bench.

@@ -122,7 +122,8 @@ part does not exist yet, and the case stands in ``signoff/pending``.
      - serious
      - A configuration of kind analog for the drawn two-column periphery, with DRC, LVS, extracted simulation and a
        planted layout fault, feeding the access bench from the same extracted netlist.
-     - not yet built (no layout exists)
+     - hakea_column: DRC, LVS, extracted sense_decision and slice_return, planted fault pair_finger_on_sblb; the
+       access bench takes the extracted leaves once hakea.toml gives them their layout keys
 
 The first review found these sound: the wake-up sum, the read power, the isolation gates with RET forcing,
 break-before-make switches with n-wells at VDD, the StrongARM offset for a 2/0.3 pair, the boost switches' leakage and
