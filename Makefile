@@ -2,11 +2,12 @@ CONFIG  := signoff/hakea.toml
 CORNERS := typical slow fast sf fs
 SEEDS   ?= 200
 BENCHES := pattern access read_margin hold retention wakeup read_power wlgen wlrange sensecap readpath decoder supply
+LAYOUT  := build/layout/hakea_colslice.gds build/layout/hakea_sense.gds build/layout/hakea_column.gds
 export TMPDIR ?= /tmp
 
-.PHONY: all tables rtl netlists typ corners mc check clean
+.PHONY: all tables rtl netlists layout picture typ corners mc check clean
 
-all: netlists rtl
+all: netlists rtl $(LAYOUT)
 
 tables:
 	python3 scripts/tables.py
@@ -19,8 +20,8 @@ build/rtl/hakea_ctrl.spice: rtl/hakea_ctrl.sv scripts/synth.tcl scripts/netlist_
 	SYNTH_OUT=build/rtl yosys -q -c scripts/synth.tcl -l build/rtl/synth.log
 	python3 scripts/netlist_spice.py build/rtl/hakea_ctrl.json rtl/hakea_ctrl.sv $@
 
-# GENERATED NETLISTS AND DECKS
-netlists: cells/hakea_array.spice cells/hakea.spice benches/pattern.sp
+# GENERATED NETLISTS
+netlists: cells/hakea_array.spice cells/hakea.spice
 
 cells/hakea_array.spice: cells/gen_array.py
 	python3 cells/gen_array.py
@@ -28,23 +29,32 @@ cells/hakea_array.spice: cells/gen_array.py
 cells/hakea.spice: cells/gen_top.py
 	python3 cells/gen_top.py
 
-benches/pattern.sp: benches/gen_benches.py cells/gen_top.py
-	python3 benches/gen_benches.py
+# LAYOUT
+$(LAYOUT) &: layout/draw_column.py
+	python3 layout/draw_column.py build/layout
+
+layout: $(LAYOUT)
+	python3 scripts/kit_rules.py $(LAYOUT)
+	signoff run signoff/hakea_column.toml
+
+picture: $(LAYOUT)
+	$$PYTHON_EXE scripts/layout_png.py build/layout/hakea_column.gds doc/column_layout.png
 
 # SIMULATION
 typ: all
-	for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner typical || exit 1; done
+	signoff sim $(CONFIG) $(BENCHES) --corner typical
 
 corners: all
-	for corner in $(CORNERS); do for bench in $(BENCHES); do \
-	  signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; done; done
+	for corner in $(CORNERS); do signoff sim $(CONFIG) $(BENCHES) --corner $$corner --samples 0 || exit 1; done
 
 mc: all
-	for corner in $(CORNERS); do for bench in read_margin hold; do \
-	  signoff sim $(CONFIG) $$bench --corner $$corner --samples $(SEEDS) || exit 1; done; done
+	for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) read_margin hold --corner $$corner --samples $(SEEDS) || exit 1; done
 
 check: all
 	python3 tests/test_rnm.py
+	python3 tests/test_kit_rules.py
+	python3 scripts/kit_rules.py $(LAYOUT)
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 
 clean:
