@@ -668,13 +668,12 @@ def draw_sense(library):
 
     # CORE
     nl_edge, pl_edge, pp_edge = 5.6, 7, 10.4
-    strip(c, "n", 0.755, nl_edge, "up", ["mida", ("saeb", 0.3, 0.13), "vss", ("saeb", 0.3, 0.13), "outa"])
-    strip(c, "n", 2.285, nl_edge, "up", ["vss", ("outb", 0.6, 0.13), "outa"])
-    strip(c, "n", 3.305, nl_edge, "up", ["outb", ("outa", 0.6, 0.13), "vss"])
-    strip(c, "n", 4.325, nl_edge, "up", ["outb", ("saeb", 0.3, 0.13), "vss", ("saeb", 0.3, 0.13), "midb"])
+    strip(c, "n", 0.755, nl_edge, "up", ["mida", ("saeb", 0.3, 0.13), "vss", ("saeb", 0.3, 0.13), ("outa", 0.89),
+                                          ("outb", 0.6, 0.13), ("vss", 0.89), ("outa", 0.6, 0.13), ("outb", 0.89),
+                                          ("saeb", 0.3, 0.13), "vss", ("saeb", 0.3, 0.13), "midb"])
     strip(c, "p", 0.755, pl_edge, "down", ["tail", ("saeb", 0.75, 0.13), "vddp", ("saeb", 0.75, 0.13), "tail"])
-    strip(c, "p", 2.285, pl_edge, "down", ["mida", ("outb", 1.0, 0.13), "outa"])
-    strip(c, "p", 3.305, pl_edge, "down", ["outb", ("outa", 1.0, 0.13), "midb"])
+    strip(c, "p", 2.285, pl_edge, "down", ["outa", ("outb", 1.0, 0.13), "mida"])
+    strip(c, "p", 3.305, pl_edge, "down", ["midb", ("outa", 1.0, 0.13), "outb"])
     strip(c, "p", 4.325, pl_edge, "down", ["tail", ("saeb", 0.75, 0.13), "vddp", ("saeb", 0.75, 0.13), "tail"])
     strip(c, "p", 0.5, pp_edge, "down", ["tail", ("tail", 1.0, 0.3), "tail", ("sbl", 1.0, 0.3), "mida"])
     strip(c, "p", 2.37, pp_edge, "down", ["midb", ("sblb", 1.0, 0.3), "tail", ("sblb", 1.0, 0.3), "midb"])
@@ -701,8 +700,8 @@ def draw_sense(library):
         c.poly(x, 0.3, 11.3, high)
 
     # GATE CONTACTS
-    for x, y in ((2.69, 6.7), (3.71, 5.9), (1.16, 6.7), (1.67, 6.7), (4.73, 6.7), (5.24, 6.7), (2.18, 2.8), (4.22, 2.4),
-                 (5.795, 2.4), (0.605, 2.6), (0.99, 11.7), (5.41, 11.7)):
+    for x, y in ((2.69, 6.43), (3.71, 6.43), (1.16, 6.7), (1.67, 6.7), (4.73, 6.7), (5.24, 6.7), (2.18, 2.8),
+                 (4.22, 2.4), (5.795, 2.4), (0.605, 2.6), (0.99, 11.7), (5.41, 11.7)):
         c.gate_contact(x, y)
 
     # SUPPLIES
@@ -711,8 +710,8 @@ def draw_sense(library):
     c.box(METAL1, 1.4, 0.3, 5.0, 0.6)
     for x, y in ((3.2, 1.53), (5.54, 0.79), (0.86, 1.06)):
         m1((x, y), (x, 0.2))
-    for x, y in ((1.925, 3.25), (3.2, 3.4), (4.475, 3.25), (5.54, 3.67), (0.86, 3.4), (1.415, 5.45), (2.435, 5.3),
-                 (3.965, 5.3), (4.985, 5.45)):
+    for x, y in ((1.925, 3.25), (3.2, 3.4), (4.475, 3.25), (5.54, 3.67), (0.86, 3.4), (1.415, 5.45), (3.2, 5.3),
+                 (4.985, 5.45)):
         m1((x, y), (x, 4.45))
     for x in (1.415, 4.985):
         c.via1(x, 7.205)
@@ -742,24 +741,24 @@ def draw_sense(library):
     m2((6.05, 6.7), (6.05, 5.3))  # mirrors the rising sense enable beside mida
 
     # LATCH
-    # The two verticals run 1.2 um apart and the two crossings 0.8 um apart, because the coupling between
-    # outa and outb counts twice while the latch regenerates.
-    for column, jog, y, across in ((2.945, 2.6, 5.9, 3.71), (3.455, 3.8, 6.7, 2.69)):
-        c.via1(column, 7.16); c.via1(column, 5.3, reach=-0.2); c.via1(jog, y)
-        m2((column, 7.16), (column, 6.95), (jog, 6.95), (jog, 5.45))
-        m2((column, 5.45), (column, 5.3))
-        m1((jog, y), (across, y))
-    c.via1(1.925, 5.45, reach=-0.25); m2((1.925, 5.45), (2.945, 5.45))
-    c.via1(4.475, 5.45, reach=-0.25); m2((4.475, 5.45), (3.455, 5.45))
+    # outa and outb take the outer drains of the latch, so their verticals run 2 um apart. Each cross-coupling
+    # runs half along the NMOS row and half along the PMOS row, and outb bridges outa on Metal2, so that the
+    # two outputs see the same neighbours.
+    m1((2.435, 7.1), (2.435, 6.82), (2.18, 6.82), (2.18, 5.45))
+    m1((3.965, 7.1), (3.965, 6.82), (4.22, 6.82), (4.22, 5.45))
+    m1((2.18, 5.85), (3.385, 5.85), (3.385, 6.43), (3.71, 6.43))
+    c.via1(4.22, 5.85); c.via1(3.015, 6.43)
+    m2((4.22, 5.85), (3.015, 5.85), (3.015, 6.43))
+    m1((3.015, 6.43), (2.69, 6.43))
 
     # TAIL
-    for low, high, riser, pp_tail in ((0.905, 1.925, 1.33, 1.33), (4.475, 5.495, 5.07, 5.07)):
+    # The tail climbs to Metal3 at both ends, so no tail riser runs beside a middle-node riser on Metal2.
+    for low, high, lower, upper in ((0.905, 1.925, 1.5, 1.33), (4.475, 5.495, 4.9, 5.07)):
         m1((low, 7.545), (low, 8.1), (high, 8.1), (high, 7.545))
-        c.via1(riser, 8.1); c.via1(pp_tail, 10.56)
-        m2((riser, 8.1), (riser, 10.56))
-        c.via2(riser, 9.95)
-    c.via1(3.2, 10.56); m2((3.2, 10.56), (3.2, 9.95)); c.via2(3.2, 9.95)
-    m3((1.33, 9.95), (5.07, 9.95))
+        c.stack(lower, 8.1); c.stack(upper, 10.56)
+        m3((lower, 8.1), (lower, 9.95), (upper, 9.95), (upper, 10.56))
+    c.stack(3.2, 10.56); m3((3.2, 10.56), (3.2, 9.95))
+    m3((1.5, 9.95), (4.9, 9.95))
     m1((0.65, 11.24), (0.65, 11.7), (1.33, 11.7), (1.33, 11.24))
     m1((5.07, 11.24), (5.07, 11.7), (5.75, 11.7), (5.75, 11.24))
 
@@ -767,10 +766,10 @@ def draw_sense(library):
     for x in (2.01, 4.39, 2.52, 3.88):
         c.via1(x, 10.56)
     m2((2.01, 10.56), (2.01, 9), (4.39, 9), (4.39, 10.56))
-    m2((2.52, 10.56), (2.52, 9.5), (3.965, 9.5)); m2((3.88, 10.56), (3.88, 9.5))
-    c.via1(2.435, 9, "h"); c.via1(3.965, 9.5)
-    m1((2.435, 9), (2.435, 7.84)); m1((3.965, 9.5), (3.965, 7.84))
-    for column, outer in ((2.435, 0.905), (3.965, 5.495)):
+    m2((2.52, 10.56), (2.52, 9.5), (3.88, 9.5), (3.88, 10.56))
+    c.via1(2.945, 9, "h"); c.via1(3.455, 9.5, "h")
+    m1((2.945, 9), (2.945, 7.84)); m1((3.455, 9.5), (3.455, 7.84))
+    for column, outer in ((2.945, 0.905), (3.455, 5.495)):
         m1((column, 8.55), (outer, 8.55))
         c.via1(outer, 8.55); c.via1(outer, 5.45, reach=-0.25)
         m2((outer, 8.55), (outer, 5.45))
