@@ -117,16 +117,20 @@ bitlines on Metal2 (0.41 um pitch) fit within that width. We take a column pitch
 wide. The slice takes the bitlines at x = 0.77, 2.43, 3.97 and 5.63 um (``bl0``, ``blb0``, ``bl1``, ``blb1``).
 
 *Sense amplifier.* The StrongARM is a hand-placed core of five rows, mirror-symmetric about the middle of the leaf
-with a and b exchanged, so that ``mida`` and ``midb`` and ``outa`` and ``outb`` see the same wiring. From the top:
+with a and b exchanged but for the Metal2 bridge of the cross-coupling, so that ``mida`` and ``midb`` and ``outa``
+and ``outb`` see the same wiring. From the top:
 
 - The input pair, A B B A in three strips on a shared tail: a tail-tied dummy and an A finger, the two B fingers,
   an A finger and a dummy. Every A drain faces a B drain. ``sbl`` and ``sblb`` have one contact row each above
   the pair.
-- A channel with the ``mida`` and ``midb`` buses on Metal2, the tail on Metal3 and the tail-device supply on Metal2.
-- The latch PMOS in the middle, with the 3 um tail device folded into two 0.75 um fingers on each side.
-- A 1.4 um gap with the cross-coupling: the two verticals run 1.2 um apart and the two crossings 0.8 um apart.
-- The latch NMOS under the latch PMOS on the same poly, with the reset devices under the tail fingers on the
-  same ``saeb`` poly.
+- A channel with the ``mida`` and ``midb`` buses on Metal2 and the tail on Metal3. The tail climbs to Metal3 at
+  both ends of the latch row, so no tail riser runs beside a ``mida`` or ``midb`` riser.
+- The latch PMOS in the middle, with ``outa`` and ``outb`` on the outer drains and ``mida`` and ``midb`` on the
+  inner ones, and the 3 um tail device folded into two 0.75 um fingers on each side.
+- A 1.4 um gap with the cross-coupling. The ``outa`` and ``outb`` verticals run 2 um apart. Each crossing runs
+  half along the NMOS row and half along the PMOS row, and ``outb`` bridges ``outa`` on Metal2.
+- The latch NMOS and the reset devices as one strip on the same poly as the row above, so the reset of ``outa``
+  and ``outb`` shares the latch drain.
 
 The output latch (two NOR gates as one strip), the output driver and the sense-enable inverter lie in two rows
 under the core. ``outa`` and ``outb`` reach the output latch on the latch's own gate poly. Sizes are the
@@ -141,17 +145,18 @@ array edge to the predischarge and mux, with a 1.1 um jog above the mux (``blb0`
 ``sbl`` and ``sblb`` cross the write logic on Metal5, 3.7 um apart, because their coupling adds to both sensed
 nodes.
 
-*Checks.* ``signoff run signoff/hakea_column.toml`` (build/signoff/hakea_column) gives zero DRC errors in the kit's
-deck on both leaves, an LVS match on both, and catches the planted layout fault (the outer A finger contacted on the
-``sblb`` row). ``scripts/kit_rules.py`` finds LU.b and the wide-metal spacing rules held on both leaves and on the
-column. The slice is 6.40 by 30.59 um and the sense amplifier 6.40 by 13.05 um (37.5 um before).
+*Checks.* ``signoff run signoff/hakea_column.toml`` (build/signoff/hakea_column) passes. It gives zero DRC errors in
+the kit's deck on both leaves, an LVS match on both, and catches the planted layout fault (the outer A finger
+contacted on the ``sblb`` row). ``scripts/kit_rules.py`` finds LU.b and the wide-metal spacing rules held on both
+leaves and on the column. The slice is 6.40 by 30.59 um and the sense amplifier 6.40 by 13.05 um (37.5 um before).
 
 *Sensed node.* With a 1 uA current into ``sbl`` and the slope taken between 3.6 and 4.6 ns, the sensecap circuit
 gives 25.0 fF with the drawn leaves against 20.2 fF with their schematics (typical, one run each,
 build/sim-sensecap-compact and build/sim-sensecap-schematic), against the read budget's 27 fF. The first layout gave
-29.1 fF. In the extracted slice ``sbl`` carries 4.7 fF of wiring and ``bl0`` 1.7 fF, counting the 0.5 fF between them
-once. About 0.6 fF of ``sbl`` is coupling to ``sblb`` and 0.5 fF to the other column's bitline, where ``sbl`` runs
-between the two bitlines of its mux.
+29.1 fF. With the present sense amplifier it is 25.03 fF (build/sim-sensecap-a11). In the extracted slice ``sbl``
+carries 4.7 fF of wiring and ``bl0`` 1.7 fF, counting the 0.5 fF between them once. About 0.6 fF of ``sbl`` is
+coupling to ``sblb`` and 0.5 fF to the other column's bitline, where ``sbl`` runs between the two bitlines of its
+mux.
 
 *Results of the leaves' own rows* (hakea_column, extracted, build/signoff/hakea_column):
 
@@ -166,9 +171,9 @@ between the two bitlines of its mux.
      - schematic, slow
    * - sense_decision (ns)
      - 0.4
-     - 0.257
-     - 0.412
-     - 0.195
+     - 0.247
+     - 0.394
+     - 0.187
      - 0.376
    * - slice_return (ns)
      - 0.5
@@ -177,17 +182,22 @@ between the two bitlines of its mux.
      - 0.163
      - 0.313
 
-SAE to DOUT in the same bench is 0.52, 0.96 and 0.34 ns (typical, slow, fast) against 0.93 ns on the schematic at
-slow. The extracted sense amplifier carries 1.8 fF of wiring on ``outa`` and on ``outb`` (0.6 fF of it between them),
-3.3 and 3.1 fF on ``mida`` and ``midb`` (0.9 fF between them), 3.1 fF on ``saeb`` and 3.7 fF on the tail. Without any
-wiring the extracted devices decide in 0.297 ns at slow, against 0.376 ns for the schematic, because shared
-diffusions are smaller than the schematic's junctions. On the cut before the latch gap grew, removing only the
-0.74 fF between ``outa`` and ``outb`` gave 0.376 ns instead of 0.410 ns.
+SAE to DOUT in the same bench is 0.51, 0.93 and 0.34 ns (typical, slow, fast) against 0.93 ns on the schematic at
+slow. At slow the read of a 1 decides in 0.393 ns and the read of a 0 in 0.394 ns. The extracted sense amplifier
+carries 1.41 and 1.49 fF of wiring on ``outa`` and ``outb`` (0.33 fF of it between them), 3.13 and 3.00 fF on
+``mida`` and ``midb`` (1.09 fF between them), 3.1 fF on ``saeb`` and 3.3 fF on the tail. With every wiring capacitor
+taken out of the same netlist the extracted devices decide in 0.298 ns at slow, against 0.376 ns for the schematic,
+because shared diffusions are smaller than the schematic's junctions.
 
-The readpath bench (one run each, build/sim-readpath-compact-typical, build/sim-readpath-compact and
-build/sim-readpath-schematic-slow) gives 63.7 mV at SAE and 0.475 ns from SAE to DOUT at typical with the drawn
-leaves, and 13.5 mV and 1.017 ns at slow against 16.8 mV and 0.931 ns with their schematics, with no read or write
-error in any run.
+The decision time at slow is set by the balance of the two halves more than by their load. In hand reruns of the
+deck on the extracted netlist of the turned latch (build/sim-decision-a9, below), 0.02 fF more from ``midb`` to
+ground moved the read of a 1 by +2.2 ps and the read of a 0 by -5.0 ps, while 0.02 fF more between ``outa`` and
+``outb`` moved both by 1 ps. Sweeping the added ``midb`` load from -0.1 to +0.5 fF gave the lowest time for the
+worse polarity, about 391 ps, near +0.13 fF.
+
+The readpath bench (one run each, build/sim-readpath-a11) gives 63.7 mV at SAE and 0.466 ns from SAE to DOUT at
+typical with the drawn leaves, and 13.5 mV and 0.983 ns at slow against 16.8 mV and 0.931 ns with their
+schematics (build/sim-readpath-schematic-slow), with no read or write error in any of these runs.
 
 Failures met while drawing:
 
@@ -199,7 +209,17 @@ Failures met while drawing:
 - **The rising sense enable coupled into ``mida`` only** (0.23 against 0.13 fF, 0.446 ns at slow). A dummy ``saeb``
   riser beside ``midb`` mirrors it.
 - **Metal1 crossings 0.4 um apart coupled ``outa`` and ``outb``**, in Magic's model 0.16 fF for each um of run at
-  that spacing. The latch gap grew from 1.0 to 1.4 um.
+  that spacing. The latch gap grew from 1.0 to 1.4 um, which left 0.62 fF between them and 0.412 ns at slow.
+  On that cut, removing only this coupling from the extracted netlist gave 0.383 ns, so the latch was turned
+  round to put the two outputs on its outer drains.
+- **The read of a 0 took 0.417 ns after the latch was turned round** (sense_decision, slow, build/sim-decision-a9),
+  against 0.374 ns for the read of a 1. With ``outa`` and ``outb`` on the outer drains their coupling fell from
+  0.62 to 0.27 fF, but ``outa`` crossed along the NMOS row and ``outb`` along the PMOS row. ``outb`` then faced
+  ``mida`` (0.041 against 0.013 fF for ``midb`` to ``outa``) and ``outa`` carried 0.05 fF more to the supplies.
+  Each crossing now runs half along each row (0.399 ns, build/sim-decision-a10).
+- **The tail risers on Metal2 ran beside the ``mida`` risers only** (0.90 against 0.78 fF of ``mida`` and ``midb``
+  to the tail). The tail now climbs to Metal3 at the latch row, which gives 0.59 fF on both and 0.394 ns
+  (build/sim-decision-a11).
 - **The first layout was drawn as rows with a channel of Metal2 tracks above and below each row**, with a spine for
   every net that spans two channels. That put about 9 fF on ``outa`` and ``outb`` and 7 fF on ``sbl``, and reordering
   the rows of the slice or moving the sensed spines to Metal3 saved less than 0.5 fF, which led to the hand-placed
