@@ -74,9 +74,9 @@ xgp hdrg retb vdd vdd sg13_hv_pmos w=4u l=0.45u as=1.6p ad=1.6p ps=8.8u pd=8.8u
 xdis vddp ret vss vss sg13_hv_nmos w=0.5u l=1u as=0.2p ad=0.2p ps=1.8u pd=1.8u
 
 * VDDP DECOUPLING
-* The header alone, at about 30 ohm, cannot feed the charge that a clock edge of the logic or a read
-* draws in a few hundred ps, so vddp carries 10 pF of MIM over the periphery. Without it vddp also had
-* no charge store of its own during the ramp, and the transient solver lost convergence there.
+* The header alone, at about 30 ohm, cannot feed the charge that a clock edge of the logic or a write
+* draws in a few hundred ps, so vddp carries 10 pF of MIM, which sits above the periphery's devices and
+* has no gate leakage.
 xdecap1 vddp vss cap_cmim w=41u l=41u
 xdecap2 vddp vss cap_cmim w=41u l=41u
 xdecap3 vddp vss cap_cmim w=41u l=41u
