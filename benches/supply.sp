@@ -89,8 +89,9 @@ i12 vcell12 0 {rowload}
 i13 vcell13 0 {rowload}
 i14 vcell14 0 {rowload}
 i15 vcell15 0 {rowload}
-* 64 clamp gates and wire, the logic's reset input, the READY pin
-cclampv clampv 0 60f
+* 32 wordline clamps with their series read pull-ups (64 fF each), 32 bitline clamps and wire, the
+* logic's reset input, the READY pin
+cclampv clampv 0 2.1p
 cporb porb 0 10f
 cready ready 0 10f
 cret ret 0 5f
@@ -119,7 +120,7 @@ bready_locked ready_locked 0 v=v(locked) > 0.5 ? v(ready) : 0
 bvcell_locked vcell_locked 0 v=v(locked) > 0.5 ? max(v(vcell0), v(vcell1)) - {vret} : 0
 
 .tran 0.05n 1000n uic
-.save v(vddp) v(porb) v(ret) v(clampv) v(ready) v(vcell0) v(gate) v(boost0) v(sleep) v(xsup.good)
+.save v(vddp) v(porb) v(ret) v(clampv) v(clamp) v(ready) v(vcell0) v(gate) v(boost0) v(sleep) v(xsup.good)
 + v(clamp_locked) v(ready_locked) v(vcell_locked) i(vvdd) i(vmret)
 
 * RETENTION LEAKAGE
@@ -137,6 +138,8 @@ bvcell_locked vcell_locked 0 v=v(locked) > 0.5 ? max(v(vcell0), v(vcell1)) - {vr
 .meas tran ready_glitch_v max v(ready_locked) from=50n to=1000n
 .meas tran vcell_max_locked max v(vcell_locked) from=50n to=1000n
 .meas tran vcell_max_during_ramp_mv param='1000*vcell_max_locked'
+.meas tran t_clamp_release_s trig v(clamp) val={vdd/2} td=490n fall=1 targ v(clampv) val={0.1*vdd} fall=1
+.meas tran t_clamp_release_ns param='1e9*t_clamp_release_s'
 
 * ACTIVE
 .meas tran i_vret_active avg i(vmret) from=480n to=515n
@@ -154,4 +157,6 @@ bvcell_locked vcell_locked 0 v=v(locked) > 0.5 ? max(v(vcell0), v(vcell1)) - {vr
 .meas tran t_ret_ns param='1e9*t_ret_s'
 .meas tran t_porb_fall_s trig v(ret) val={vdd/2} td=750n rise=1 targ v(porb) val={vdd/2} fall=1
 .meas tran t_porb_fall_ns param='1e9*t_porb_fall_s'
+.meas tran t_clamp_set_s trig v(clamp) val={vdd/2} td=730n rise=1 targ v(clampv) val={0.9*vdd} rise=1
+.meas tran t_clamp_set_ns param='1e9*t_clamp_set_s'
 .end

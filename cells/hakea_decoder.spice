@@ -51,9 +51,12 @@ xp2 y mid vddp vddp sg13_lv_pmos w=0.6u l={l} as=0.204p ad=0.204p ps=1.88u pd=1.
 * The NMOS is the wider because the low codes lean on it. From rdb to 90 % of vwl takes 0.18 ns at
 * code 15 and 0.49 ns at code 3 (ss, -40 C).
 * The NMOS is also released by clampv, so the clamp only has to beat the PMOS.
+* Both devices on clampv are thick oxide, because clampv sits at VDD through retention while vddp is
+* off. The series PMOS is 12 um at the shortest thick-oxide length, so that rd rises as fast as with a
+* 1.2 um thin-oxide device at ss and -40 C.
 xrdna rd rdb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xrdnb rd clampv vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xrdpa rdmid clampv vddp vddp sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xrdnb rd clampv vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+xrdpa rdmid clampv vddp vddp sg13_hv_pmos w=12u l=0.4u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 xrdpb rd rdb rdmid vddp sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xrdp wl rdb vwl vddp sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xrdn vwl rd wl vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
@@ -65,8 +68,10 @@ xwr wl wrb vddp vddp sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3
 xdn1 wl rdb dmid vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xdn2 dmid wrb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * Holds wl under 0.1 V against a write pull-up that is wrongly on, and under 0.2 V against the read
-* PMOS at the top code (sf)
-xcl wl clampv vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* PMOS at the top code (sf). Thick oxide, because a thin gate at VDD through retention leaks about
+* 0.37 nA per um at ff and 85 C. At VGS 1.08 V and sf it takes 32 um (73 and 103 mV), folded in
+* four fingers to keep the drain on wl small.
+xcl wl clampv vss vss sg13_hv_nmos w=32u l=0.45u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 .ends
 
 .subckt hakea_decoder vddp vwl vss clk a0 a1 a2 a3 a4 rd wr clampv wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wl16 wl17 wl18 wl19 wl20 wl21 wl22 wl23 wl24 wl25 wl26 wl27 wl28 wl29 wl30 wl31 boost0 boost1 boost2 boost3 boost4 boost5 boost6 boost7 boost8 boost9 boost10 boost11 boost12 boost13 boost14 boost15 sae pdis0 pdis1 csel0 csel1 we

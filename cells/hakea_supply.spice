@@ -107,15 +107,17 @@ xkp2 block porb vdd vdd sg13_hv_pmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8
 
 * CLAMP
 * clampv = ret | !porb | clamp. ret and porbn in the pull-up stack cut it while clamp floats.
-xcp1 cs1 ret vdd vdd sg13_hv_pmos w=1.5u l=0.45u as=0.6p ad=0.6p ps=3.8u pd=3.8u
-xcp2 cs2 porbn cs1 vdd sg13_hv_pmos w=1.5u l=0.45u as=0.6p ad=0.6p ps=3.8u pd=3.8u
-xcp3 clampn clamp cs2 vdd sg13_hv_pmos w=1.5u l=0.45u as=0.6p ad=0.6p ps=3.8u pd=3.8u
-xcn1 clampn ret vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-xcn2 clampn porbn vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-xcn3 clampn clamp vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-* drives 64 clamp gates and their wire, about 60 fF
-xcvn clampv clampn vss vss sg13_hv_nmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u
-xcvp clampv clampn vdd vdd sg13_hv_pmos w=3u l=0.45u as=1.2p ad=1.2p ps=6.8u pd=6.8u
+xcp1 cs1 ret vdd vdd sg13_hv_pmos w=8u l=0.45u as=3.2p ad=3.2p ps=16.8u pd=16.8u
+xcp2 cs2 porbn cs1 vdd sg13_hv_pmos w=8u l=0.45u as=3.2p ad=3.2p ps=16.8u pd=16.8u
+xcp3 clampn clamp cs2 vdd sg13_hv_pmos w=8u l=0.45u as=3.2p ad=3.2p ps=16.8u pd=16.8u
+xcn1 clampn ret vss vss sg13_hv_nmos w=3u l=0.45u as=1.2p ad=1.2p ps=6.8u pd=6.8u
+xcn2 clampn porbn vss vss sg13_hv_nmos w=3u l=0.45u as=1.2p ad=1.2p ps=6.8u pd=6.8u
+xcn3 clampn clamp vss vss sg13_hv_nmos w=3u l=0.45u as=1.2p ad=1.2p ps=6.8u pd=6.8u
+* clampv carries about 2.1 pF: the 32 thick-oxide wordline clamps with their series read pull-ups
+* (64 fF a driver), the 32 bitline clamps and the wire. A thick-oxide PMOS has little overdrive at
+* 1.08 V and -40 C, so it is wide enough to bring clampv up well within the cycle before ret sets.
+xcvn clampv clampn vss vss sg13_hv_nmos w=24u l=0.45u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+xcvp clampv clampn vdd vdd sg13_hv_pmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 
 * READY
 * ready = ready_core & porb & !ret, VDD level into 10 fF
