@@ -23,14 +23,15 @@ xcell bl blb wl vcell vdd 0 hakea_cell
 
 * CLAMPS
 * bitline clamps as in the column slice, wordline clamp as in the wordline driver
-xclamp_bl bl clampv 0 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xclamp_blb blb clampv 0 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xclamp_wl wl clampv 0 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xclamp_bl bl clampv 0 0 sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+xclamp_blb blb clampv 0 0 sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+xclamp_wl wl clampv 0 0 sg13_hv_nmos w=32u l=0.45u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
+
 * the rest of the column and row
-cbl bl 0 12f
-cblb blb 0 12f
-cwl wl 0 10f
-cvcell vcell 0 30f
+xload_bl bl 0 cparasitic c=12f
+xload_blb blb 0 cparasitic c=12f
+xload_wl wl 0 cparasitic c=10f
+xload_vcell vcell 0 cparasitic c=30f
 
 * START
 * q stores 0 and starts at the 80 mV limit. It settles from above, so a sample whose balance lies
