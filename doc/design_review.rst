@@ -50,7 +50,8 @@ part does not exist yet, and the case stands in ``signoff/pending``.
      - One underdrive level for reads and writes leaves too few codes at sf.
      - serious
      - Writes drive the wordline to the full VDDP through a second pull-up, and the trim serves reads only.
-     - function_corners; the write-margin run with mismatch is not yet run
+     - function_corners; write_margin (write_margin bench, sf, 200 samples: the cell flips 0.37 to 0.40 ns into a
+       9.6 ns wordline pulse)
    * - L3
      - CLK stopped right after SLEEP rises keeps the periphery powered.
      - serious
@@ -65,7 +66,8 @@ part does not exist yet, and the case stands in ``signoff/pending``.
      - Long runs of writes to one column at ff and 85 C pump the other cells' low nodes through the raised bitline.
      - serious as a hazard
      - The 1 bitline is raised only while the wordline is high.
-     - not yet run
+     - write_storm (write_storm bench, fast: after 1000 writes of one value into one column at 50 MHz the highest
+       low node of the other fifteen cells is 53 mV, and none flips)
    * - B1
      - At ss and -40 C one code must cover a 15 to 45 times spread of read current.
      - fatal
