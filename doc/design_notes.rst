@@ -99,3 +99,125 @@ Whole macro and benches
 - **Yosys write_spice gave the wrong pin order.** It takes the port order of the Liberty cells (``CLK D Q RESET_B``)
   and leaves out the supplies, while the kit's SPICE cells are ``Q CLK D RESET_B VDD VSS``. The logic netlist is
   written by ``scripts/netlist_spice.py`` in the kit's SPICE order instead.
+
+Retention, hold and write
+-------------------------
+
+- **Thin gates at VDD through retention.** The wordline driver's clamp (4 um), its series read pull-up (1.2 um) and
+  the read-release NMOS (0.3 um) were thin oxide on clampv, which sits at VDD through retention while vddp is off.
+  Together with the slices' bitline clamps this was about 45 nA of the 158 nA at fast. All three are thick oxide now.
+  A thick-oxide clamp at VGS 1.08 V and sf needs 32 um to hold a wordline under 0.1 V against a write pull-up that is
+  wrongly on (73 mV) and under 0.2 V against the read PMOS at the top code (103 mV), against 4 um of thin oxide.
+  The series PMOS is 12 um at the shortest thick-oxide length (0.4 um), so that rd rises as fast as before at ss and
+  -40 C. The cost is a read wordline that reaches 90 % of vwl 129 ps later at slow (decoder bench, t_wl from
+  82.108 to 82.237 ns) and a write wordline 80 ps later. The decoder rows stay met at the five corners.
+- **Clamps released late at slow.** The new clamp gates put about 2.1 pF on clampv (64 fF a wordline driver). With
+  the old 3 um driver clampv rose 52 ns after clamp at slow, past the cycle before ret sets, so wake_clamps_held
+  read 0.43 V (supply bench, slow). The clampv inverter is now 40 um and 24 um with a wider predriver: clampv rises
+  in 12.4 ns and releases in 12.3 ns at slow, and the supply rows are met at the five corners. Note that a thick-oxide
+  PMOS has little overdrive at 1.08 V and -40 C, so this driver is large for its load.
+- **hold_low_node not judged at typical.** The hold bench printed 0.104 mV at typical (200 samples), which signoff
+  took for a missing unit prefix. The waveform of the worst sample (86) falls from its 80 mV start to 0.177 mV in
+  16 ms and stays at 0.104 mV from 0.11 s to the end at 3 s, so the figure is real. The bench now lists it in
+  ``as_printed``.
+- **Low node above 80 mV at the slow corner, attempts.** The model's fixed 1e-15 S across every device sets the low
+  node near VCELL/2 - I_access/(2 x 1e-15 S) at -40 C, where the access device's off current is a fraction of a fA.
+  A stack of n pull-up devices puts n of these conductances in series and so divides the upward one by n, and the
+  access device's off current at ff and 85 C is left alone. By this formula the weakest of 200 access devices at ss
+  and -40 C carries about 0.09 fA. The attempts, each 200 samples of the hold bench:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Pull-up of each half
+       - slow, worst (over 80 mV)
+       - sf, worst
+       - Outcome
+     * - 1u/0.8u (landed cell)
+       - 227.6 mV (172)
+       - 26.0 mV
+       - row missed at slow
+     * - two 1u/0.4u in series
+       - 149.8 mV (75)
+       - 189.1 mV (1)
+       - missed at slow and sf, reverted
+     * - four 2u/0.4u in series
+       - 81.9 mV (1)
+       - 61.6 mV
+       - missed at slow, reverted
+     * - five 3u/0.5u in series
+       - 76.1 mV (0)
+       - 31.8 mV
+       - row met and retention 346 pA per bit at fast, but sf worse and the read-margin deck's operating point
+         failed in 84 of 200 samples at fs, so it was not landed
+     * - five 3.75u/0.6u in series
+       - 77.2 mV (0)
+       - 32.4 mV
+       - as above, sf no better
+
+  At sf and 85 C the stacks lose what they gain at -40 C. The wider devices that keep the on current leak more,
+  and the drain junction on the low node grows. The hold ratio and the read ratio trade through each device's
+  on/off ratio, and stacking does not change that ratio at 85 C. The row stays open.
+- **Write margin at sf.** A write of 1 at VRET, with the wordline driven to vddp by the driver's write pull-up and
+  the bitline raised by the slice's write driver, flips the cell 0.37 to 0.40 ns after the wordline's midpoint,
+  against a 9.6 ns pulse (write_margin, sf, 200 samples). The access device at the full vddp outdrives the
+  thick-oxide pull-up at VRET so far that mismatch moves the flip by only 5 ps (one sigma).
+- **Column write storm.** 1000 writes of 1 into one cell raise bl0 in every cycle. The cells of the column that hold
+  0 on that side see their low node pumped through their access devices and drained back between writes. After
+  1000 writes at ff and 85 C the highest low node is 53 mV and no cell flips (write_storm, fast). The first version
+  of the bench had no VRET bleeder, and the unwritten rows' VCELL rose to 0.872 V on the leakage of the raised
+  bitline into the high nodes, because the regulator can only source. It gave 44 mV after 100 writes and 55 mV
+  after 1000, so the low node still creeps after the first few hundred writes. The bench now carries the supply
+  block's bleeder. It takes about 8 minutes, and the generator is left out of it because no read happens.
+- **Retention deck stops with "timestep too small" at node vdd.** At fast the generated retention deck stopped 11.4
+  ns into the power-up on the commit before the clamp change, and 999.2 ns in after it, at the moment PORB falls
+  as vddp decays through the detector's trip (0.59 V). A copy of the deck with ``reltol=1e-4`` beside
+  ``method=gear`` ran to the end. The deck belongs to the generator script, so the option is left to it.
+
+Retention budget
+----------------
+
+With thick-oxide clamps the macro draws 435.7 pA per bit in retention at fast (99.4 nA from VRET, 12.1 nA from VDD).
+The figure comes from a copy of the generated retention deck with ``reltol=1e-4`` and zero-volt meters at the blocks'
+ports, which change nothing else. The header and clampv driver figures are device terminal currents at the end of
+the same run. Those agree with the meters within 2 % at the row switches (99.8 against 99.4 nA from VRET), but not
+at the n-wells, which carry under 1 nA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - From VRET (nA)
+     - From VDD (nA)
+     - Where it goes
+   * - array
+     - 99.4
+     - 0.5
+     - the 256 access devices on high nodes, into the bitlines (99.4 nA) and through the bitline clamps to ground;
+       the VDD share is 1.1 nA through the 16 off boost switches less 0.6 nA that the n-well meter reads back
+   * - supply block, own
+     - 0
+     - 5.7
+     - always-on gates, the row switches' level shifters and the RET latch
+   * - supply block, header
+     - 0
+     - 5.5
+     - off current of the 640 um header into vddp, held at 0.35 mV by the discharge device
+   * - supply block, clampv driver
+     - 0
+     - 0.5
+     - 0.29 nA into the decoder's thin-oxide NOR inputs on clampv, the rest through the driver's off pull-down
+   * - generator, decoder, slices, sense amplifiers, logic
+     - 0
+     - 0
+     - unpowered; they pass about 11 nA to the vddp discharge device, mostly gate current from the trim pins and
+       leakage from the bitlines and wordlines
+   * - total
+     - 99.4
+     - 12.1
+     - 435.7 pA per bit
+
+Not in the figure, because it comes from the pins rather than VDD or VRET: the trim pins deliver 3.9 nA at code 3,
+the gate current of the generator's thin-oxide trim inverters and tap-select gates (about 26 um at VDD), and SLEEP
+delivers 0.1 nA. The remaining thin gates on VDD-level nets in retention are those two and the decoder's two NOR
+inputs on clampv (3.6 um). The next lever for the stretch row is the access device itself, 388 pA a bit.
