@@ -7,7 +7,7 @@ ROWS, COLUMNS, WORDLINES = 16, 16, 32
 READ_ROWS = (5, 10)  # word 10 (row 5, even columns) is read first, then word 21 (row 10, odd columns)
 FIRST_WORD, SECOND_WORD = 10, 21
 CLOCK_EDGES = (3.0, 23.0)  # rising edges of the two reads, 50 MHz
-STOP_NS = 31.0
+STOP_NS = 35.0
 
 # LOADS
 # Input capacitance at slow, -40 C (critpath_loads bench, slow corner, one run), in fF
@@ -53,9 +53,9 @@ def pwl_steps(levels, times):
     return "pwl(" + " ".join(points) + ")"
 
 
-def measure(lines, name, text):
+def measure(lines, name, text, counter="unmeasured"):
     """A measure whose failure is counted, because a failed meas keeps the vector's old value."""
-    lines += [f"let {name} = -1", f"meas tran {name} {text}", f"if {name} < -0.5", "  let unmeasured = unmeasured + 1", "end"]
+    lines += [f"let {name} = -1", f"meas tran {name} {text}", f"if {name} < -0.5", f"  let {counter} = {counter} + 1", "end"]
 
 
 def main():
@@ -214,6 +214,7 @@ def main():
         "save " + " ".join(saves),
         f"tran 20p {STOP_NS:g}n 0 100p",
         "let unmeasured = 0",
+        "let unmeasured_flips = 0",
     ]
     measure(lines, "supply", "find v(vdd) at=2n")
     measure(lines, "vwl_level", "find v(vwl) at=2n")
@@ -221,6 +222,7 @@ def main():
     lines.append("let threshold = 0.5*supply")
     lines.append("let vcell_target = retention_level + 0.9*(supply - retention_level)")
     lines.append("let wl_target = 0.9*vwl_level")
+    lines.append("let wl_half = 0.5*vwl_level")
     lines.append("let t_access_ns = 0")
     for index, (row, vcell, wordline, edge) in enumerate(
         [(READ_ROWS[0], "vcell5", FIRST_WORD, first), (READ_ROWS[1], "vcell10", SECOND_WORD, second)], start=1
@@ -230,6 +232,8 @@ def main():
         measure(lines, f"edge{index}", f"when v(clk)=$&threshold rise=1 {window}")
         measure(lines, f"boost{index}", f"when v({vcell})=$&vcell_target rise=1 {window}")
         measure(lines, f"wordline{index}", f"when v(wl{wordline})=$&wl_target rise=1 {window}")
+        measure(lines, f"wordline_half{index}", f"when v(wl{wordline})=$&wl_half rise=1 {window}")
+        measure(lines, f"vcell_early{index}", f"find v({vcell}) at=$&wordline_half{index}")
         measure(lines, f"enable{index}", f"when v(sae)=$&threshold rise=1 {window}")
         measure(lines, f"output{index}", f"when v(dout0)=$&threshold cross=1 {window}")
         measure(lines, f"sensed{index}", f"find v(sbl0) at=$&enable{index}")
@@ -259,9 +263,9 @@ def main():
     for row, column in read_cells:
         name = f"kept_{row}_{column}"
         check_time = first + 9 if row == READ_ROWS[0] else STOP_NS - 0.1
-        measure(lines, name, f"find v(xcell_{row}_{column}.q) at={check_time:.1f}n")
+        measure(lines, name, f"find v(xcell_{row}_{column}.q) at={check_time:.1f}n", "unmeasured_flips")
         other = f"other_{row}_{column}"
-        measure(lines, other, f"find v(xcell_{row}_{column}.qb) at={check_time:.1f}n")
+        measure(lines, other, f"find v(xcell_{row}_{column}.qb) at={check_time:.1f}n", "unmeasured_flips")
         comparison = "<" if stored(row, column) else ">"
         lines += [f"if {name} {comparison} {other}", "  let bit_flips = bit_flips + 1", "end"]
     lines += [
@@ -270,15 +274,27 @@ def main():
         "if t_sae2_ns > t_sae_ns",
         "  let t_sae_ns = t_sae2_ns",
         "end",
+        "let vcell_early = vcell_early1",
+        "if vcell_early2 < vcell_early",
+        "  let vcell_early = vcell_early2",
+        "end",
+        "let vcell_lag_mv = 1000*(supply - vcell_early)",
         "let dv_sae_mv = dv1_mv",
         "if dv2_mv < dv_sae_mv",
         "  let dv_sae_mv = dv2_mv",
         "end",
+        "* A read whose sae or output never came leaves its figures out, and the cells are judged apart.",
+        "if unmeasured_flips > 0.5",
+        "  echo some flip measures failed",
+        "  print unmeasured_flips",
+        "else",
+        "  print bit_flips",
+        "end",
         "if unmeasured > 0.5",
-        "  echo some measures failed, figures withheld",
+        "  echo some read measures failed, figures withheld",
         "  print unmeasured",
         "else",
-        "  print t_access_ns read_errors bit_flips vwl_mv t_sae_ns dv_sae_mv",
+        "  print t_access_ns read_errors vwl_mv t_sae_ns dv_sae_mv vcell_lag_mv",
         "  print t_boost1_ns t_wl1_ns t_sae1_ns dv1_mv t_read1_ns t_boost2_ns t_wl2_ns t_sae2_ns dv2_mv t_read2_ns",
         "end",
         ".endc",

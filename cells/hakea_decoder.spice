@@ -73,7 +73,7 @@ xcl wl clampv vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.
 
 * BOOST
 xbn pa pb boostgo boostb vddp vss hakea_dec_nand3
-xb boostb boost vddp vss hakea_dec_inv wn=0.5u wp=1u
+xb boostb boost vddp vss hakea_dec_inv wn=0.5u wp=2u
 
 * ROW
 * Settled long before the wordline enables, so only a NAND2 a word is left on the wordline path
@@ -87,6 +87,28 @@ xdrv0 rdb0 wrb0 clampv wl0 vwl vddp vss hakea_wldrv
 xrd1 row rdwl1 rdb1 vddp vss hakea_dec_nand2 wn=2u wp=1.5u
 xwr1 row wrwl1 wrb1 vddp vss hakea_dec_nand2 wn=1u wp=1u
 xdrv1 rdb1 wrb1 clampv wl1 vwl vddp vss hakea_wldrv
+.ends
+
+.subckt hakea_dec_timer rdwl rdok colphase vwl sae vddp vss
+* A replica of the read current, so that sae follows the cells over process, code and temperature. Eight
+* access devices in parallel, drawn as in the cell and biased from vwl, discharge the timing node from
+* vddp once the read wordline enable rises, and the inverter fires when it has fallen about half-way.
+* The 6 um cap sets the sensed swing at about 45 mV, which the readpath_mismatch run (200 samples,
+* slow) needs for no wrong read; 3 um gave about 22 mV and 19 wrong reads.
+xtpre tnode rdwl vddp vddp sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtrep0 tnode vwl tfoot vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtrep1 tnode vwl tfoot vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtrep2 tnode vwl tfoot vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtrep3 tnode vwl tfoot vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtrep4 tnode vwl tfoot vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtrep5 tnode vwl tfoot vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtrep6 tnode vwl tfoot vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtrep7 tnode vwl tfoot vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xten tfoot rdwl vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xtcap tnode vss cap_cmim w=6u l=6u
+xtinv tnode saetimer vddp vss hakea_dec_inv
+xsaen rdok colphase saetimer saeb vddp vss hakea_dec_nand3
+xsae saeb sae vddp vss hakea_dec_inv wn=1u wp=2u
 .ends
 
 .subckt hakea_dec_common vddp vwl vss clk a0 a1 a2 a3 a4 rd wr clampv pa0 pa1 pa2 pa3 pb0 pb1 pb2 pb3 boostgo rdwl0 rdwl1 wrwl0 wrwl1 sae pdis0 pdis1 csel0 csel1 we
@@ -180,17 +202,7 @@ xpdis1 any1 colphase pdis1 vddp vss hakea_dec_nand2 wn=2u wp=2u
 xcsel1 pdis1 csel1 vddp vss hakea_dec_inv wn=1u wp=2u
 
 * SENSE TIMER
-* Started with the read wordlines. Seven stages give the weakest cell 2.0 ns from the wordline's 90 %
-* point to sae at code 8, ss and -40 C, and 1.86 ns at code 3, where the wordline rises more slowly.
-xsd1 rdwl sd1 vddp vss hakea_dec_delay l=0.5u
-xsd2 sd1 sd2 vddp vss hakea_dec_delay l=0.5u
-xsd3 sd2 sd3 vddp vss hakea_dec_delay l=0.5u
-xsd4 sd3 sd4 vddp vss hakea_dec_delay l=0.5u
-xsd5 sd4 sd5 vddp vss hakea_dec_delay l=0.5u
-xsd6 sd5 sd6 vddp vss hakea_dec_delay l=0.5u
-xsd7 sd6 saetimer vddp vss hakea_dec_delay l=0.5u
-xsaen rdok colphase saetimer saeb vddp vss hakea_dec_nand3
-xsae saeb sae vddp vss hakea_dec_inv wn=1u wp=2u
+xtimer rdwl rdok colphase vwl sae vddp vss hakea_dec_timer
 .ends
 
 .subckt hakea_decoder vddp vwl vss clk a0 a1 a2 a3 a4 rd wr clampv wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wl16 wl17 wl18 wl19 wl20 wl21 wl22 wl23 wl24 wl25 wl26 wl27 wl28 wl29 wl30 wl31 boost0 boost1 boost2 boost3 boost4 boost5 boost6 boost7 boost8 boost9 boost10 boost11 boost12 boost13 boost14 boost15 sae pdis0 pdis1 csel0 csel1 we

@@ -111,19 +111,30 @@ xrref pbias reffoot vss rppd w=0.5u l=453u
 xswr reffoot en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * FOLLOWER AND ITS BIAS
-* Bias is three times the reference, 9 uA. Wide enough to run near weak inversion, so it stays
-* saturated with the 0.15 V left at the top code at ss and VDDP 1.08 V.
-xmbias vwl pbias vddp vddp sg13_lv_pmos w=12u l=1u as=4.08p ad=4.08p ps=24.68u pd=24.68u
-* Follower: 16 um at 0.56 uA/um runs at gm/ID about 20 (tables/gmid.txt, 0.25 um), VSG near 0.40 V at
-* typical, with its n-well on vwl so the body effect does not move the floor.
-xmfol sense sel vwl vwl sg13_lv_pmos w=16u l=0.25u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+* Bias is 1.5 times the reference, 4.5 uA. Wide enough to run near weak inversion, so it stays
+* saturated with the 0.22 V left at the top code at ss and VDDP 1.08 V.
+xmbias vwl pbias vddp vddp sg13_lv_pmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* Follower: 64 um at 0.07 uA/um, deep in weak inversion, with its n-well on vwl so the body effect does
+* not move the floor. Its VSG sets the floor of code 0, which must stay below the cell's disturb edge at
+* fs and -40 C: 16 um at 9 uA left 491 mV there, where only code 0 kept the read margin (window_margin,
+* fs, 10 samples), and 64 um at 4.5 uA leaves 416 mV. Eight fingers of 8 um, because a single device
+* much wider than 16 um is modelled with a far higher threshold (VSG 0.63 V for one 48 um device
+* against 0.43 V for six of 8 um, fs, -40 C).
+xmfol0 sense sel vwl vwl sg13_lv_pmos w=8u l=0.25u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmfol1 sense sel vwl vwl sg13_lv_pmos w=8u l=0.25u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmfol2 sense sel vwl vwl sg13_lv_pmos w=8u l=0.25u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmfol3 sense sel vwl vwl sg13_lv_pmos w=8u l=0.25u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmfol4 sense sel vwl vwl sg13_lv_pmos w=8u l=0.25u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmfol5 sense sel vwl vwl sg13_lv_pmos w=8u l=0.25u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmfol6 sense sel vwl vwl sg13_lv_pmos w=8u l=0.25u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmfol7 sense sel vwl vwl sg13_lv_pmos w=8u l=0.25u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * START-UP CHARGER
 * The bias alone would take about 200 ns to lift 2.5 pF. While the follower carries less than a third of
 * the bias, vwl is still below its level, so x stays high and the charger adds about 40 uA.
 xmsense sense sense vss vss sg13_lv_nmos w=3u l=1u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xmmirror x sense vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmthresh x pbias vddp vddp sg13_lv_pmos w=1.4u l=1u as=0.476p ad=0.476p ps=3.48u pd=3.48u
+xmthresh x pbias vddp vddp sg13_lv_pmos w=0.7u l=1u as=0.238p ad=0.238p ps=2.08u pd=2.08u
 xmxset x en vddp vddp sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xkn1 kickb x kmid vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xkn2 kmid en vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
