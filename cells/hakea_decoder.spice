@@ -136,8 +136,12 @@ xckw1 clkwl ckw1 vddp vss hakea_dec_delay l=0.25u
 xckw2 ckw1 ckw2 vddp vss hakea_dec_delay l=0.25u
 xckw3 ckw2 clkwe vddp vss hakea_dec_delay l=0.25u
 xckc1 clkwe clkcol vddp vss hakea_dec_delay l=0.25u
-* The read wordline trails the boost by about 0.6 ns at ss, for vcell to come up first.
-xckr1 clkd clkrd vddp vss hakea_dec_delay l=0.4u
+* The read wordline trails the boost, for vcell to come up first. The boost's break-before-make takes
+* about 1.6 ns at the slow corner, so four stages (critpath, slow: vcell_lag_mv).
+xckr1 clkd clkrd1 vddp vss hakea_dec_delay l=0.4u
+xckr2 clkrd1 clkrd2 vddp vss hakea_dec_delay l=0.4u
+xckr3 clkrd2 clkrd3 vddp vss hakea_dec_delay l=0.4u
+xckr4 clkrd3 clkrd vddp vss hakea_dec_delay l=0.4u
 
 * ADDRESS
 xa0n a0 a0n vddp vss hakea_dec_inv wn=1u wp=2u

@@ -1,9 +1,9 @@
 .subckt hakea_rowswitch vdd vret vcell boost block vss
 * Every node that holds a state in retention sits on VDD behind hv devices, because it has one device off
 * with the full VDD across it (0.3/0.45 hv_pmos about 4 pA and 1/0.45 hv_nmos about 12 pA at ff, 85 C).
-* The hv PMOS gives only 5.5 uA/um at ss, -40 C and 1.08 V (lv: 126 uA/um), so no hv PMOS is left on a
-* rising boost edge but the switch itself. The fast pull-downs are lv NMOS from boost under an hv NMOS
-* held on by blockb, which is off in retention, so the lv devices never see VDD there.
+* The hv PMOS gives only 5.5 uA/um at ss, -40 C and 1.08 V (lv: 126 uA/um), so the rising boost edges are
+* driven by lv devices in series with hv devices that block and blockb hold on while awake and off in
+* retention, so the lv devices never see VDD there.
 
 * BLOCK INVERSION
 * blockb gates the static hv NMOS of both pull-downs, and their drains' swing coupled it down to 0.82 V
@@ -21,26 +21,28 @@ xrp1 request boost vdd vdd sg13_hv_pmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=
 xrp2 request blockb vdd vdd sg13_hv_pmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u
 
 * VRET SWITCH GATE
-* pret (VRET switch off when high) is lifted to about 0.55 V by the diode from boost within 0.2 ns,
-* which turns the VRET switch off while vcell is still at VRET. xtp2 completes it once pdd has fallen.
-* pret falls only once pdd is back high, so the VRET switch never opens onto a boosted row.
+* pret (VRET switch off when high) rises to VDD through the lv PMOS as soon as request falls. It falls only
+* once pdd is back high, so the VRET switch never opens onto a boosted row.
 xtn1 pret request ts vss sg13_hv_nmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u
 xtn2 ts pdd vss vss sg13_hv_nmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u
-xtp1 pret request vdd vdd sg13_hv_pmos w=6u l=0.45u as=2.4p ad=2.4p ps=12.8u pd=12.8u
+xtp1 pret request vdd vdd sg13_hv_pmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u
 xtp2 pret pdd vdd vdd sg13_hv_pmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
-xlift boost boost pret vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtp3 tp block vdd vdd sg13_hv_pmos w=12u l=0.45u as=4.8p ad=4.8p ps=24.8u pd=24.8u
+xtp4 pret request tp vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * VDD SWITCH GATE
-* The switch needs pdd about 0.7 V down before it conducts, which is the break-before-make margin. A
-* pret interlock in this stack cost 0.4 ns and saved under 1 fC a boost into VRET (slow, fs, fast, sf).
-xdn0 pdd blockb ds vss sg13_hv_nmos w=8u l=0.45u as=3.2p ad=3.2p ps=16.8u pd=16.8u
-xdn1 ds boost vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* The hv NMOS on pret is the break-before-make: it needs pret well above the lv PMOS's threshold, so
+* the VRET switch is off before pdd can fall. A lower interlock let the VDD switch open onto a VRET
+* switch still on once vcell passed VRET.
+xdn0 pdd blockb ds0 vss sg13_hv_nmos w=8u l=0.45u as=3.2p ad=3.2p ps=16.8u pd=16.8u
+xdn1 ds0 pret ds1 vss sg13_hv_nmos w=8u l=0.45u as=3.2p ad=3.2p ps=16.8u pd=16.8u
+xdn2 ds1 boost vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xdp1 pdd boost vdd vdd sg13_hv_pmos w=3u l=0.45u as=1.2p ad=1.2p ps=6.8u pd=6.8u
 xdp2 pdd blockb vdd vdd sg13_hv_pmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u
 xdp3 pdd pret vdd vdd sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
 
 * SWITCHES
-* 12 um takes the row (about 50 fF with the cells' high nodes) from VRET to VDD less 80 mV in 0.76 ns
+* 12 um takes the row (about 50 fF with the cells' high nodes) from VRET to VDD less 80 mV in 1.6 ns
 * after boost at the slow corner. Off in retention with 0.47 V across it, it leaks about 0.15 nA at ff,
 * 85 C (tables/off_current.txt gives 18 pA/um at 0.85 V).
 xvdd vcell pdd vdd vdd sg13_hv_pmos w=12u l=0.45u as=4.8p ad=4.8p ps=24.8u pd=24.8u
