@@ -20,7 +20,7 @@ rvret vret_regulated vret 1
 
 * CONTROLS
 * Edges as the decoder gives them at the slow corner, taken from the critpath bench: the boost and the
-* column release first, the read wordline enable 0.25 ns later, and sae from the timer.
+* column release first, the read wordline enable 1.1 ns later (four delay stages), and sae from the timer.
 vboost boost_source 0 pwl(0 0 2n 0 2.1n {vdd})
 rboost boost_source boost 200
 vcol col_source 0 pwl(0 0 2n 0 2.1n {vdd})
@@ -29,9 +29,9 @@ vpdis pdis_source 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
 rpdis pdis_source pdis0 200
 vcsel csel_source 0 pwl(0 0 2.1n 0 2.2n {vdd})
 rcsel csel_source csel0 200
-vrdwl rdwl_source 0 pwl(0 0 2.25n 0 2.35n {vdd})
+vrdwl rdwl_source 0 pwl(0 0 3.1n 0 3.2n {vdd})
 rrdwl rdwl_source rdwl 200
-vrdb rdb_source 0 pwl(0 {vdd} 2.25n {vdd} 2.35n 0)
+vrdb rdb_source 0 pwl(0 {vdd} 3.1n {vdd} 3.2n 0)
 rrdb rdb_source rdb 200
 vhigh high_source 0 {vdd}
 rhigh high_source high 200
@@ -84,7 +84,7 @@ cdoutb doutb 0 10f
 
 .control
 save sae douta doutb sbla sblba sblb sblbb vdd xcell_a.q xcell_a.qb xcell_b.q xcell_b.qb
-tran 20p 12.5n 0 50p
+tran 20p 14n 0 50p
 let unmeasured = 0
 let supply = -1
 meas tran supply find v(vdd) at=1n
@@ -149,12 +149,12 @@ if out_b > threshold
 end
 let kept_a = -9
 let kept_b = -9
-meas tran kept_a find v(xcell_a.q) at=12.4n
-meas tran kept_b find v(xcell_b.qb) at=12.4n
+meas tran kept_a find v(xcell_a.q) at=13.9n
+meas tran kept_b find v(xcell_b.qb) at=13.9n
 let lost_a = -9
 let lost_b = -9
-meas tran lost_a find v(xcell_a.qb) at=12.4n
-meas tran lost_b find v(xcell_b.q) at=12.4n
+meas tran lost_a find v(xcell_a.qb) at=13.9n
+meas tran lost_b find v(xcell_b.q) at=13.9n
 if kept_a < -5
   let unmeasured = unmeasured + 1
 end
@@ -168,7 +168,7 @@ end
 if kept_b < lost_b
   let bit_flips = bit_flips + 1
 end
-let t_sae_ns = 1e9*(enable - 2e-9)
+let t_sae_ns = 1e9*(enable - 3.1e-9)
 if unmeasured > 0.5
   echo some measures failed, figures withheld
   print unmeasured

@@ -99,3 +99,60 @@ Whole macro and benches
 - **Yosys write_spice gave the wrong pin order.** It takes the port order of the Liberty cells (``CLK D Q RESET_B``)
   and leaves out the supplies, while the kit's SPICE cells are ``Q CLK D RESET_B VDD VSS``. The logic netlist is
   written by ``scripts/netlist_spice.py`` in the kit's SPICE order instead.
+
+Read window
+-----------
+
+The read is timed by a replica of the cell's read current, the row boost keeps its break-before-make with lv
+devices on its rising edges, and the die's code per process comes from a map of the read window on the
+critical-path deck (``make window``, ``tables/window.txt``). Figures below are schematic.
+
+- **Critical-path deck hung in its operating point.** With the default Sparse solver, gmin stepping of the
+  1,764-device deck ran for minutes. KLU finds it in 7 s. The deck also draws only the two read rows of the
+  decoder (hakea_dec_row) and loads the other fourteen by their input capacitance (critpath_loads, slow): the
+  run takes 16 s, and access came out at 5.007 and 5.804 ns against 5.036 and 5.854 ns from the access bench
+  (slow, -40 and 85 C, first-cut design), 0.6 % and 0.9 % short.
+- **Fixed sense delay stretched 0.85 ns from -40 to 85 C** (critpath, slow, code 3: SAE 4.14 and 4.99 ns
+  after the clock), while the cell's current hardly changed. The seven long-channel stages are replaced by a
+  replica timer: eight access devices on vwl discharge a cap_cmim from vddp. SAE then moved by 0.03 ns between
+  -40 and 85 C (3 um cap).
+- **Boost too slow, and the wordline rose before the row was boosted.** The hv PMOS gives 5.5 uA/um at ss,
+  -40 C and 1.08 V against 126 uA/um for the lv PMOS. The pull-downs of request and pdd and the pull-up of
+  pret are now lv devices in series with hv devices held on by block and blockb while awake. BOOST to
+  VDD - 80 mV went from 2.10 to 1.60 ns (one switch with 16 cells, slow), and from 1.52 / 0.96 / 1.67 to
+  1.16 / 0.73 / 1.25 ns at fs / fast / sf.
+- **blockb sagged to 0.82 V** during a boost, because the drains of the static hv NMOS couple into it and its
+  pull-up is 0.3 um. A 7 x 7 um cap_cmim holds it. A 6 um pull-up did too but leaked 84 pA more a row in
+  retention.
+- **No break-before-make with pret lifted from boost.** A diode from boost raised pret to 0.55 V only, which
+  keeps the VRET switch off while vcell is at VRET but not once vcell passes it, and the pdd stack had lost
+  its pret device. The pdd stack has an hv NMOS on pret again, and pret rises to VDD through an lv PMOS under
+  an hv PMOS on block. Charge into VRET a boost: 18.2 / 23.7 / 43.5 / 19.8 fC (slow / fs / fast / sf) against
+  19.6 / 24.2 / 43.0 / 19.4 fC for the first cut. One row switch in retention (ff, 85 C, 1.32 / 0.85 V) takes
+  361 pA from VDD against 192 pA, 2.7 nA more for 16 rows.
+- **Wordline before the boost.** With the interlock back, vcell was still 315 mV below VDD when the wordline
+  crossed half of vwl (critpath, slow, code 5 and 7). The read wordline now waits four delay stages after
+  clkd: 137 mV at -40 C and 52 mV at 85 C (slow, code 7), 48 mV at fs.
+- **A single wide device is modelled with a far higher threshold.** One 48 um lv PMOS needs VSG 0.63 V at
+  4.5 uA, six of 8 um 0.43 V (fs, -40 C). Wide devices are drawn as fingers of at most 8 um. The periphery
+  header (one 640 um hv PMOS) is drawn as a single device and should be checked the same way.
+- **Generator floor above the disturb edge at fs.** Code 0 gave 491 mV at fs and -40 C, and only code 0 kept
+  the read margin (window_margin, fs, 10 samples: 129 mV, sigma/mean 0.18; code 1 0.31). The follower is now
+  64 um at 4.5 uA: 416 mV at fs, -40 C (wlgen: start-up 35 to 52 ns, droop 4.4 to 7.6 mV, step 24.0 to 31.8 mV
+  over the five corners). The level now falls more with temperature: code 3 at slow goes from 522 to 415 mV
+  between -40 and 85 C, against 594 to 517 mV before, so a die's one code must cover a wider spread.
+- **A fast boost lifts the low node.** The high node follows vcell only through its own 1/0.8 um hv pull-up,
+  so the other pull-up's gate lags its source and the low node rises to about 130 mV. That charge, and the
+  pull-up's current while the high node catches up, rise the reference bitline by 14 to 21 mV during the
+  read (readpath_mismatch, slow, nominal). Not fixed; the cell's pull-up sets it.
+- **Wrong reads under mismatch with a 22 mV swing.** With the 3 um timer cap the read path gave 19 wrong reads
+  in 200 samples (readpath_mismatch, slow). At ss and -40 C the access device is near weak inversion at the
+  codes that keep the read margin, and the sensed differential spread with sigma of about 0.4 in its logarithm.
+  A 4.5 um cap gave 35 and 38 mV (mean, reads of 1 and 0), and a 6 um cap 47 and 51 mV with no wrong read in
+  the 146 samples whose sae came within the run (the others came later than the run's end, which has since
+  been extended). The timer cap is 6 um. The differential is taken as sae leaves ground, because at half of
+  sae the StrongARM's kickback has already moved the inputs.
+- **Access at the slow corner.** With the 6 um cap and the boost interlock, access is 6.58 ns at -40 C and
+  8.51 ns at 85 C (critpath, slow, code 7), against the specification's 5 ns. The cell develops its swing
+  slowly at ss, and the code that would speed it up breaks the read margin. The wider temperature spread of
+  the generator costs the hot read.

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed twice before any circuit existed. The first review hunted ordinary-operation failures (O),
 limits and mode changes (L) and budget errors (B), and its fixes were in the plan before the first block was drawn.
-The second review (cases R1 to R5) read the plan against the specification. Every estimate in both reviews was a hand
+The second review (cases R1 to R5) read the plan against the specification. A later change of the read path (replica sense timer,
+faster row boost) was reviewed the same way (cases W1 to W6). Every estimate in both reviews was a hand
 calculation, and the runs named below replace them as the blocks come in.
 
 A case is covered only where the named run exists and is part of ``make check``. "Not yet run" means the bench or
@@ -28,18 +29,22 @@ part does not exist yet, and the case stands in ``signoff/pending``.
    * - O2
      - A replica bitline rises only logarithmically at -40 C, so a gate-type detector never fires SAE.
      - fatal
-     - SAE comes from a fixed delay in the decoder, set for the weakest cell at the slow corner. No replica column.
-     - access and pattern benches
+     - No replica bitline. SAE first came from a fixed delay, which stretched 0.85 ns from -40 to 85 C. It now
+       comes from eight access devices on vwl discharging a capacitor from vddp with their sources at ground,
+       so they stay saturated and the node falls linearly at every temperature (case W1).
+     - critpath (SAE at both temperature ends), readpath_mismatch, access and pattern benches
    * - O3
      - A PMOS follower with its tap at ground cannot go below its own VSG, where every code disturbs at fs.
      - fatal at fs
      - LV PMOS follower with its n-well on its source, working in weak to moderate inversion.
-     - wlrange bench (floor and top at the corner run) and wlgen_step; trim_window not yet run
+     - wlrange bench (floor and top at the corner run) and wlgen_step; the follower is now 64 um at 4.5 uA, floor
+       416 mV at fs and -40 C; the read-window map (make window); trim_window not yet run
    * - O4
      - With SAE timed to the nominal cell, a -3 sigma cell gives about 14 mV at SAE against 8 mV of sense offset.
      - serious
      - The read is budgeted at the -3 sigma cell, 40 mV at SAE on 27 fF, with the StrongARM offset at most 5 mV.
-     - readpath bench (nominal); the mismatch run at the SAE instant is not yet run
+     - readpath_mismatch (200 samples, slow): 19 wrong reads with a 22 mV swing, none with 47 mV; still open
+       with read_access (case W1)
    * - O5, L2
      - Each boosted row returns charge into VRET, which a source-only regulator cannot take.
      - serious
@@ -123,6 +128,50 @@ part does not exist yet, and the case stands in ``signoff/pending``.
      - A configuration of kind analog for the drawn two-column periphery, with DRC, LVS, extracted simulation and a
        planted layout fault, feeding the access bench from the same extracted netlist.
      - not yet built (no layout exists)
+   * - W1
+     - Replica timer sized from the timing figure, not from the -3 sigma cell's differential: with a 14 fF cap
+       the weakest cell's differential is about zero once the reference bitline has risen 14 mV.
+     - fatal
+     - Fixed. The cap is sized from readpath_mismatch instead: 3 um gave 19 wrong reads in 200 samples, 6 um
+       (about 54 fF with junctions) none in the 146 samples whose sae came within the run.
+     - readpath_mismatch (200 samples, slow)
+   * - W2
+     - read_access was quoted with the 3 um cap, and a larger cap moves SAE later, so the claimed gain does not
+       exist.
+     - serious
+     - Agreed, no fix within the periphery. With the 6 um cap and the interlocked boost, access is 6.58 and
+       8.51 ns at -40 and 85 C (critpath, slow, code 7). read_access stays pending with its attempts.
+     - critpath (make window), access bench
+   * - W3
+     - pret lifted to 0.55 V from boost leaves the VRET switch on once vcell passes VRET, so every boost opens
+       VDD onto VRET until xtp2 completes pret.
+     - serious
+     - Fixed as suggested. pret rises to VDD through an lv PMOS on request under an hv PMOS on block, and pdd
+       falls only through an hv NMOS on pret. Charge into VRET a boost is 18.2 / 23.7 / 43.5 / 19.8 fC at slow /
+       fs / fast / sf against 19.6 / 24.2 / 43.0 / 19.4 fC for the first cut, so fast and sf stay 1 to 2 % over,
+       which the higher boosted level accounts for.
+     - standalone switch runs listed in the design notes; no bench of the project yet
+   * - W4
+     - At ff and 1.32 V each boost returns 45 fC, 2.26 uA at 50 MHz, more than the 2 uA bleeder, so VRET becomes a
+       net source.
+     - serious
+     - Not fixed here: the bleeder and the VRET pin contract belong to the supply block. The figure was the same
+       before the change (43 fC). The suggested net-VRET-current row is passed on.
+     - not yet run
+   * - W5
+     - blockb rises before VDDP has ramped, so during wake-up an undefined boost can pull pdd down with no pret
+       interlock and join VDD to VRET.
+     - serious
+     - The pret interlock is back in the pdd stack (W3), so an undefined boost must also raise pret to VDD
+       through request, which needs blockb and boost together; that is still possible during the ramp. Gating
+       blockb with PORB as suggested needs a change in the supply block's always-on gates and is passed on.
+     - not yet run (wake-up with boost forced to mid-rail)
+   * - W6
+     - The replica is on the static vwl from the enable, while the cells wait for their wordline to rise, so
+       the timer runs about 0.15 ns ahead.
+     - minor
+     - Not fixed. The cap was sized on the whole read path (W1), which includes the wordline's rise.
+     - readpath_mismatch
 
 The first review found these sound: the wake-up sum, the read power, the isolation gates with RET forcing,
 break-before-make switches with n-wells at VDD, the StrongARM offset for a 2/0.3 pair, the boost switches' leakage and

@@ -222,7 +222,8 @@ def main(argv=None):
     parser.add_argument("--every", type=int, default=1, help="map every Nth code")
     parser.add_argument("--cores", type=int, default=2)
     parser.add_argument("--out", default="build/window")
-    parser.add_argument("--reuse", action="store_true", help="read the runs already in --out")
+    parser.add_argument("--reuse", action="store_true", help="read the runs already in --out, and run none")
+    parser.add_argument("--reuse-margin", default="", help="corners whose margin runs in --out are read, not run again")
     args = parser.parse_args(argv)
 
     corners = args.corners.split(",")
@@ -239,7 +240,8 @@ def main(argv=None):
             if not args.reuse:
                 code_list = ",".join(str(code) for code in codes)
                 signoff("critpath", corner, access_out, ["--at", f"code={code_list}", "--at", "temp=-40,85"], args.cores)
-                signoff("window_margin", corner, margin_out, ["--samples", str(args.samples)], args.cores)
+                if corner not in args.reuse_margin.split(","):
+                    signoff("window_margin", corner, margin_out, ["--samples", str(args.samples)], args.cores)
             access = access_by_code(bench_runs(access_out / "spec" / "critpath", corner), codes)
             margin = margins_by_code(bench_runs(margin_out / "spec" / "window_margin", corner), codes)
             results[corner] = {"access": access, "margin": margin, "choice": choose_code(access, margin)}
