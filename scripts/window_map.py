@@ -123,11 +123,17 @@ def access_passes(entry):
     return worst <= ACCESS_LIMIT_NS and entry["read_errors"] == 0 and entry["bit_flips"] == 0
 
 
+def reads(entry):
+    """The read completes within the clock's high phase with the right data and no flip, at both ends."""
+    return all(math.isfinite(value) for value in entry["access"].values()) and entry["read_errors"] == 0 and entry["bit_flips"] == 0
+
+
 def choose_code(access, margin):
     """(lowest code meeting access, highest code meeting the margin, chosen code, note).
 
-    The code is midway between the two edges, rounded down. Where the window is empty the highest code
-    that keeps the margin is taken, because a flipped cell loses data and a late read does not.
+    The code is midway between the two edges, rounded down. Where the window is empty, the code must still
+    read: the highest code that reads and keeps the margin is taken, and failing that the lowest code that
+    reads, which has the most margin of those that do.
     """
     fast_enough = [code for code in access if access_passes(access[code])]
     stable = [code for code in margin if margin_passes(margin[code]) and access[code]["bit_flips"] == 0]
@@ -135,10 +141,13 @@ def choose_code(access, margin):
     high = max(stable) if stable else None
     if low is not None and high is not None and low <= high:
         return low, high, (low + high) // 2, "midpoint of the window"
-    if high is not None:
-        return low, high, high, "no window: the highest code that keeps the read margin"
-    best = max(margin, key=lambda code: margin[code]["mean"] / margin[code]["sigma"] if margin[code]["sigma"] else -math.inf)
-    return low, high, best, "no code keeps the read margin: the code of the largest mean over sigma"
+    reading = [code for code in access if reads(access[code])]
+    reading_stable = [code for code in reading if code in stable]
+    if reading_stable:
+        return low, high, max(reading_stable), "no window: the highest code that reads and keeps the read margin"
+    if reading:
+        return low, high, min(reading), "no window and no code that both reads and keeps the margin: the lowest code that reads"
+    raise MapError("no code reads within the cycle")
 
 
 # OUTPUT
@@ -198,6 +207,15 @@ def table_text(results, command):
 
 
 # RUNS
+def complete(folder, count):
+    """The bench's runs are all there from an earlier map, each with its log."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        return False
+    runs = [run for run in folder.iterdir() if run.is_dir() and (run / "run.log").exists()]
+    return len(runs) == count
+
+
 def signoff(bench, corner, out, extra, cores):
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", str(cores), "--out", str(out)] + extra
     print(" ".join(command), flush=True)
@@ -223,7 +241,7 @@ def main(argv=None):
     parser.add_argument("--cores", type=int, default=2)
     parser.add_argument("--out", default="build/window")
     parser.add_argument("--reuse", action="store_true", help="read the runs already in --out, and run none")
-    parser.add_argument("--reuse-margin", default="", help="corners whose margin runs in --out are read, not run again")
+    parser.add_argument("--resume", action="store_true", help="run only what an earlier map in --out left undone")
     args = parser.parse_args(argv)
 
     corners = args.corners.split(",")
@@ -239,8 +257,9 @@ def main(argv=None):
             access_out, margin_out = out / corner / "access", out / corner / "margin"
             if not args.reuse:
                 code_list = ",".join(str(code) for code in codes)
-                signoff("critpath", corner, access_out, ["--at", f"code={code_list}", "--at", "temp=-40,85"], args.cores)
-                if corner not in args.reuse_margin.split(","):
+                if not (args.resume and complete(access_out / "spec" / "critpath", 2 * len(codes))):
+                    signoff("critpath", corner, access_out, ["--at", f"code={code_list}", "--at", "temp=-40,85"], args.cores)
+                if not (args.resume and complete(margin_out / "spec" / "window_margin", args.samples)):
                     signoff("window_margin", corner, margin_out, ["--samples", str(args.samples)], args.cores)
             access = access_by_code(bench_runs(access_out / "spec" / "critpath", corner), codes)
             margin = margins_by_code(bench_runs(margin_out / "spec" / "window_margin", corner), codes)
@@ -251,7 +270,7 @@ def main(argv=None):
             (ROOT / "benches" / "trim_code.inc").write_text(trim_text(chosen, "tables/window.txt"))
             for corner in corners:
                 final_out = out / corner / "final"
-                if not args.reuse:
+                if not args.reuse and not (args.resume and complete(final_out / "spec" / "read_margin", args.final_samples)):
                     signoff("read_margin", corner, final_out, ["--samples", str(args.final_samples)], args.cores)
                 results[corner]["final"] = final_margins(final_out / "spec" / "read_margin", corner)
         else:

@@ -143,18 +143,38 @@ def test_flip_removes_a_code_from_both_edges():
     assert (low, high, code) == (3, 4, 3)
 
 
-def test_empty_window_keeps_the_margin():
+def test_empty_window_keeps_the_margin_where_the_read_completes():
     access, margin = window_case({3: 6.0, 4: 5.5, 5: 4.0}, {3: (100, 10), 4: (50, 11), 5: (30, 12)})
     low, high, code, note = window_map.choose_code(access, margin)
     assert (low, high, code) == (5, 3, 3) and note.startswith("no window")
 
 
-def test_no_stable_code_takes_the_best_ratio_in_either_order():
+def test_empty_window_skips_a_stable_code_that_never_reads():
+    access, margin = window_case({3: float("inf"), 4: 5.5, 5: 4.0}, {3: (100, 10), 4: (50, 11), 5: (30, 12)})
+    access[3]["read_errors"] = 2
+    low, high, code, note = window_map.choose_code(access, margin)
+    assert (low, high, code) == (5, 3, 4) and "lowest code that reads" in note
+
+
+def test_no_stable_code_takes_the_lowest_that_reads_in_either_order():
     margins = {3: (40, 10), 4: (60, 13), 5: (-5, 10)}
     for order in (margins, dict(reversed(margins.items()))):
-        access, margin = window_case({3: 6.0, 4: 6.0, 5: 6.0}, order)
+        access, margin = window_case({5: 6.0, 4: 7.0, 3: float("inf")}, order)
+        access[3]["read_errors"] = 1
         low, high, code, note = window_map.choose_code(access, margin)
-        assert (low, high, code) == (None, None, 4) and note.startswith("no code")
+        assert (low, high, code) == (None, None, 4) and "lowest code that reads" in note
+
+
+def test_no_code_that_reads_stops_the_map():
+    access, margin = window_case({3: float("inf"), 4: float("inf")}, {3: (100, 10), 4: (90, 10)})
+    expect_error(window_map.choose_code, access, margin)
+
+
+def test_resume_needs_every_run(tmp_path):
+    write_run(tmp_path, "slow_sample_1", "x = 1\n")
+    assert window_map.complete(tmp_path, 1)
+    assert not window_map.complete(tmp_path, 2)
+    assert not window_map.complete(tmp_path / "absent", 1)
 
 
 def test_trim_file_selects_each_process():
