@@ -3,7 +3,7 @@
 
 from pathlib import Path
 
-ROWS, COLUMNS, WORDLINES = 16, 16, 32
+ROWS, COLUMNS = 16, 16
 READ_ROWS = (5, 10)  # word 10 (row 5, even columns) is read first, then word 21 (row 10, odd columns)
 FIRST_WORD, SECOND_WORD = 10, 21
 CLOCK_EDGES = (3.0, 23.0)  # rising edges of the two reads, 50 MHz
@@ -15,7 +15,6 @@ SLICE_CSEL_FF = 4.79
 SLICE_WE_FF = 3.71
 SLICE_CLAMPV_FF = 2.17
 SENSE_SAE_FF = 3.40
-WORDLINE_CELLS_FF = 8.7
 BITLINE_SENSED_FF = 13.3
 BITLINE_CELL_FF = 0.32  # one cell's access junction on its bitline
 FLOP_CLOCK_FF = 3.56
@@ -78,7 +77,12 @@ def main():
         "* The pin's decoupling: with the 0.2 ohm source alone ngspice stopped with a timestep too small at",
         "* node vdd (slow, code 5, -40 C).",
         "cvdd vdd 0 100p",
-        "xheader vddp header_gate vdd vdd sg13_hv_pmos w=640u l=0.45u as=256p ad=256p ps=1280.8u pd=1280.8u",
+    ]
+    lines.append("* The 640 um header as 40 fingers: as one device it stopped ngspice with a timestep too small at node vdd")
+    lines.append("* (fast, code 11, 85 C), and the fingers carry the same current within 2 %.")
+    for finger in range(40):
+        lines.append(f"xheader{finger} vddp header_gate vdd vdd sg13_hv_pmos w=16u l=0.45u as=6.4p ad=6.4p ps=32.8u pd=32.8u")
+    lines += [
         "vheader header_source 0 0",
         "rheader header_source header_gate 1k",
         "bvret 0 vret_regulated i=max(0, ({vret}-v(vret_regulated))*1)",

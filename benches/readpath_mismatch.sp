@@ -11,7 +11,48 @@ hakea readpath_mismatch: a read of 1 and a read of 0 through cell, column and St
 * SUPPLIES
 vvdd vdd_source 0 {vdd}
 rvdd vdd_source vdd 0.2
-xheader vddp header_gate vdd vdd sg13_hv_pmos w=640u l=0.45u as=256p ad=256p ps=1280.8u pd=1280.8u
+cvdd vdd 0 100p
+* The 640 um header as 40 fingers, as in the critpath bench
+xheader0 vddp header_gate vdd vdd sg13_hv_pmos w=16u l=0.45u as=6.4p ad=6.4p ps=32.8u pd=32.8u
+xheader1 vddp header_gate vdd vdd sg13_hv_pmos w=16u l=0.45u as=6.4p ad=6.4p ps=32.8u pd=32.8u
+xheader2 vddp header_gate vdd vdd sg13_hv_pmos w=16u l=0.45u as=6.4p ad=6.4p ps=32.8u pd=32.8u
+xheader3 vddp header_gate vdd vdd sg13_hv_pmos w=16u l=0.45u as=6.4p ad=6.4p ps=32.8u pd=32.8u
+xheader4 vddp header_gate vdd vdd sg13_hv_pmos w=16u l=0.45u as=6.4p ad=6.4p ps=32.8u pd=32.8u
+xheader5 vddp header_gate vdd vdd sg13_hv_pmos w=16u l=0.45u as=6.4p ad=6.4p ps=32.8u pd=32.8u
+xheader6 vddp header_gate vdd vdd sg13_hv_pmos w=16u l=0.45u as=6.4p ad=6.4p ps=32.8u pd=32.8u
+xheader7 vddp header_gate vdd vdd sg13_hv_pmos w=16u l=0.45u as=6.4p ad=6.4p ps=32.8u pd=32.8u
+xheader8 vddp header_gate vdd vdd sg13_hv_pmos w=16u l=0.45u as=6.4p ad=6.4p ps=32.8u pd=32.8u
+xheader9 vddp header_gate vdd vdd sg13_hv_pmos w=16u l=0.45u as=6.4p ad=6.4p ps=32.8u pd=32.8u
+xheader10 vddp header_gate vdd vdd sg13_hv_pmos w=16u l=0.45u as=6.4p ad=6.4p ps=32.8u pd=32.8u
+xheader11 vddp header_gate vdd vdd sg13_hv_pmos w=16u l=0.45u as=6.4p ad=6.4p ps=32.8u pd=32.8u
+xheader12 vddp header_gate vdd vdd sg13_hv_pmos w=16u l=0.45u as=6.4p ad=6.4p ps=32.8u pd=32.8u
+xheader13 vddp header_gate vdd vdd sg13_hv_pmos w=16u l=0.45u as=6.4p ad=6.4p ps=32.8u pd=32.8u
+xheader14 vddp header_gate vdd vdd sg13_hv_pmos w=16u l=0.45u as=6.4p ad=6.4p ps=32.8u pd=32.8u
+xheader15 vddp header_gate vdd vdd sg13_hv_pmos w=16u l=0.45u as=6.4p ad=6.4p ps=32.8u pd=32.8u
+xheader16 vddp header_gate vdd vdd sg13_hv_pmos w=16u l=0.45u as=6.4p ad=6.4p ps=32.8u pd=32.8u
+xheader17 vddp header_gate vdd vdd sg13_hv_pmos w=16u l=0.45u as=6.4p ad=6.4p ps=32.8u pd=32.8u
+xheader18 vddp header_gate vdd vdd sg13_hv_pmos w=16u l=0.45u as=6.4p ad=6.4p ps=32.8u pd=32.8u
+xheader19 vddp header_gate vdd vdd sg13_hv_pmos w=16u l=0.45u as=6.4p ad=6.4p ps=32.8u pd=32.8u
+xheader20 vddp header_gate vdd vdd sg13_hv_pmos w=16u l=0.45u as=6.4p ad=6.4p ps=32.8u pd=32.8u
+xheader21 vddp header_gate vdd vdd sg13_hv_pmos w=16u l=0.45u as=6.4p ad=6.4p ps=32.8u pd=32.8u
+xheader22 vddp header_gate vdd vdd sg13_hv_pmos w=16u l=0.45u as=6.4p ad=6.4p ps=32.8u pd=32.8u
+xheader23 vddp header_gate vdd vdd sg13_hv_pmos w=16u l=0.45u as=6.4p ad=6.4p ps=32.8u pd=32.8u
+xheader24 vddp header_gate vdd vdd sg13_hv_pmos w=16u l=0.45u as=6.4p ad=6.4p ps=32.8u pd=32.8u
+xheader25 vddp header_gate vdd vdd sg13_hv_pmos w=16u l=0.45u as=6.4p ad=6.4p ps=32.8u pd=32.8u
+xheader26 vddp header_gate vdd vdd sg13_hv_pmos w=16u l=0.45u as=6.4p ad=6.4p ps=32.8u pd=32.8u
+xheader27 vddp header_gate vdd vdd sg13_hv_pmos w=16u l=0.45u as=6.4p ad=6.4p ps=32.8u pd=32.8u
+xheader28 vddp header_gate vdd vdd sg13_hv_pmos w=16u l=0.45u as=6.4p ad=6.4p ps=32.8u pd=32.8u
+xheader29 vddp header_gate vdd vdd sg13_hv_pmos w=16u l=0.45u as=6.4p ad=6.4p ps=32.8u pd=32.8u
+xheader30 vddp header_gate vdd vdd sg13_hv_pmos w=16u l=0.45u as=6.4p ad=6.4p ps=32.8u pd=32.8u
+xheader31 vddp header_gate vdd vdd sg13_hv_pmos w=16u l=0.45u as=6.4p ad=6.4p ps=32.8u pd=32.8u
+xheader32 vddp header_gate vdd vdd sg13_hv_pmos w=16u l=0.45u as=6.4p ad=6.4p ps=32.8u pd=32.8u
+xheader33 vddp header_gate vdd vdd sg13_hv_pmos w=16u l=0.45u as=6.4p ad=6.4p ps=32.8u pd=32.8u
+xheader34 vddp header_gate vdd vdd sg13_hv_pmos w=16u l=0.45u as=6.4p ad=6.4p ps=32.8u pd=32.8u
+xheader35 vddp header_gate vdd vdd sg13_hv_pmos w=16u l=0.45u as=6.4p ad=6.4p ps=32.8u pd=32.8u
+xheader36 vddp header_gate vdd vdd sg13_hv_pmos w=16u l=0.45u as=6.4p ad=6.4p ps=32.8u pd=32.8u
+xheader37 vddp header_gate vdd vdd sg13_hv_pmos w=16u l=0.45u as=6.4p ad=6.4p ps=32.8u pd=32.8u
+xheader38 vddp header_gate vdd vdd sg13_hv_pmos w=16u l=0.45u as=6.4p ad=6.4p ps=32.8u pd=32.8u
+xheader39 vddp header_gate vdd vdd sg13_hv_pmos w=16u l=0.45u as=6.4p ad=6.4p ps=32.8u pd=32.8u
 vheader header_source 0 0
 rheader header_source header_gate 1k
 bvret 0 vret_regulated i=max(0, ({vret}-v(vret_regulated))*1)
