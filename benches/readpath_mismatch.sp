@@ -6,7 +6,7 @@ hakea readpath_mismatch: a read of 1 and a read of 0 through cell, column and St
 .include ../cells/hakea_wlgen.spice
 .include ../cells/hakea_decoder.spice
 .include trim_code.inc
-.option method=gear klu
+.option method=gear reltol=1e-4 klu
 
 * SUPPLIES
 vvdd vdd_source 0 {vdd}
