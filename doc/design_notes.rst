@@ -110,8 +110,14 @@ critical-path deck (``make window``, ``tables/window.txt``). Figures below are s
 - **Critical-path deck hung in its operating point.** With the default Sparse solver, gmin stepping of the
   1,764-device deck ran for minutes. KLU finds it in 7 s. The deck also draws only the two read rows of the
   decoder (hakea_dec_row) and loads the other fourteen by their input capacitance (critpath_loads, slow): the
-  run takes 16 s, and access came out at 5.007 and 5.804 ns against 5.036 and 5.854 ns from the access bench
-  (slow, -40 and 85 C, first-cut design), 0.6 % and 0.9 % short.
+  run took 16 s, and access came out at 5.007 and 5.804 ns against 5.036 and 5.854 ns from the access bench
+  (slow, -40 and 85 C, first-cut design), 0.6 % and 0.9 % short. At reltol 1e-4 (below) it takes 23 s and
+  came out about 1 % shorter again (4.965 ns at -40 C).
+- **Timestep too small at node vdd in the critical-path deck.** With the 0.2 ohm pin alone one run of 32
+  stopped (slow, code 5, -40 C). A 100 pF pin decoupling and the 640 um header drawn as 40 fingers of 16 um
+  still left 2 of 32 (typical, codes 4 and 12, 85 C), and an ideal VDD moved the trouble to vddp. reltol
+  1e-4, which the kit's notes advise, ran them through. The header in hakea_supply is one 640 um device, and
+  the whole-macro benches stop the same way at fs and fast; fingers and reltol are worth trying there.
 - **Fixed sense delay stretched 0.85 ns from -40 to 85 C** (critpath, slow, code 3: SAE 4.14 and 4.99 ns
   after the clock), while the cell's current hardly changed. The seven long-channel stages are replaced by a
   replica timer: eight access devices on vwl discharge a cap_cmim from vddp. SAE then moved by 0.03 ns between
