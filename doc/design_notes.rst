@@ -158,7 +158,19 @@ critical-path deck (``make window``, ``tables/window.txt``). Figures below are s
   the 146 samples whose sae came within the run (the others came later than the run's end, which has since
   been extended). The timer cap is 6 um. The differential is taken as sae leaves ground, because at half of
   sae the StrongARM's kickback has already moved the inputs.
-- **Access at the slow corner.** With the 6 um cap and the boost interlock, access is 6.58 ns at -40 C and
-  8.51 ns at 85 C (critpath, slow, code 7), against the specification's 5 ns. The cell develops its swing
+- **Access at the slow corner.** With the 6 um cap and the boost interlock, access is 6.53 ns at -40 C and
+  8.44 ns at 85 C at code 7 (critpath, slow), against the specification's 5 ns. The cell develops its swing
   slowly at ss, and the code that would speed it up breaks the read margin. The wider temperature spread of
   the generator costs the hot read.
+- **No read window at typical, slow, sf and fs.** The map (``make window``: critpath at every code and both
+  temperature ends, window_margin with 20 samples a code, then read_margin with 200 samples at the chosen
+  code, ``tables/window.txt``) finds a window only at fast (codes 5 and 6). Elsewhere the sigma of the read
+  noise margin, 30 to 40 mV at the codes that read, needs a mean of about 190 mV, and the codes that keep it
+  read in 5 to 11 ns or not within the clock's high phase. The chosen codes are typical 5, slow 7, fast 5,
+  sf 8 and fs 3. At slow and fs no code both reads and keeps sigma over mean at 0.2, so the lowest code that
+  reads is taken (200 samples: sigma/mean 1.13 at slow, 0.28 at fs).
+- **Static margin against the read itself.** At slow and code 7 the butterfly leaves a mean of 31 mV with a
+  sigma of 35 mV (read_margin, 200 samples), yet no cell flipped and no read was wrong in 200 samples of the
+  whole read path (readpath_mismatch, slow, code 7: differential at sae 62.8 and 61.2 mV mean, 17.7 mV
+  worst). The butterfly holds both bitlines at ground and the row boosted for good, which a read of a few
+  ns does not reach.

@@ -43,8 +43,8 @@ part does not exist yet, and the case stands in ``signoff/pending``.
      - With SAE timed to the nominal cell, a -3 sigma cell gives about 14 mV at SAE against 8 mV of sense offset.
      - serious
      - The read is budgeted at the -3 sigma cell, 40 mV at SAE on 27 fF, with the StrongARM offset at most 5 mV.
-     - readpath_mismatch (200 samples, slow): 19 wrong reads with a 22 mV swing, none with 47 mV; still open
-       with read_access (case W1)
+     - readpath_mismatch (200 samples, slow): 19 wrong reads with a 22 mV swing, none with the 6 um timer cap
+       (62 mV mean, 17.7 mV worst); read_access stays open (case W2)
    * - O5, L2
      - Each boosted row returns charge into VRET, which a source-only regulator cannot take.
      - serious
@@ -133,14 +133,15 @@ part does not exist yet, and the case stands in ``signoff/pending``.
        the weakest cell's differential is about zero once the reference bitline has risen 14 mV.
      - fatal
      - Fixed. The cap is sized from readpath_mismatch instead: 3 um gave 19 wrong reads in 200 samples, 6 um
-       (about 54 fF with junctions) none in the 146 samples whose sae came within the run.
+       (about 54 fF with junctions) none in 200 at the slow corner's die code, with 17.7 mV of differential
+       left on the worst sample.
      - readpath_mismatch (200 samples, slow)
    * - W2
      - read_access was quoted with the 3 um cap, and a larger cap moves SAE later, so the claimed gain does not
        exist.
      - serious
-     - Agreed, no fix within the periphery. With the 6 um cap and the interlocked boost, access is 6.58 and
-       8.51 ns at -40 and 85 C (critpath, slow, code 7). read_access stays pending with its attempts.
+     - Agreed, no fix within the periphery. With the 6 um cap and the interlocked boost, access is 6.53 and
+       8.44 ns at -40 and 85 C (critpath, slow, code 7). read_access stays pending with its attempts.
      - critpath (make window), access bench
    * - W3
      - pret lifted to 0.55 V from boost leaves the VRET switch on once vcell passes VRET, so every boost opens
