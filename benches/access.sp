@@ -2,7 +2,7 @@ hakea access: clock to valid output on reads that flip every bit
 .include ../cells/hakea.spice
 .include trim_code.inc
 .include macro.inc
-.option method=gear klu
+.option method=gear klu trtol=2
 
 * Word 5 (row 2, odd) holds 0x5a and word 10 (row 5, even) 0xa5, which differ in every address bit but
 * addr4 and in every data bit. Cycle 10 writes word 5, cycle 11 word 10, and cycles 12 to 14 read

@@ -2,7 +2,7 @@ hakea pattern: checkerboard and its inverse written and read back in all 32 word
 .include ../cells/hakea.spice
 .include trim_code.inc
 .include macro.inc
-.option method=gear klu
+.option method=gear klu trtol=2
 
 * Cycles 0 to 9 power the macro up. The first pass writes words 0 to 31 in cycles 10 to 41 and reads them
 * back in cycles 42 to 73, and the second pass does the same with the inverse in cycles 74 to 137.

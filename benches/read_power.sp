@@ -2,7 +2,7 @@ hakea read_power: supply power for alternating reads at 50 MHz
 .include ../cells/hakea.spice
 .include trim_code.inc
 .include macro.inc
-.option method=gear klu
+.option method=gear klu trtol=2
 
 * Cycle 10 writes 0x5a to word 5 and cycle 11 writes 0xa5 to word 10. Cycles 12 to 23 read them in
 * turn, so every output flips on every read, and the last ten cycles are averaged.

@@ -2,7 +2,7 @@ hakea retention: VDD and VRET current with the periphery gated, clock stopped
 .include ../cells/hakea.spice
 .include trim_code.inc
 .include macro.inc
-.option method=gear klu
+.option method=gear klu trtol=2
 
 * Every word is written first, because a cell that never was rests half-way with both pull-ups on.
 * Cycles 10 to 41 write the checkerboard, SLEEP rises for cycle 42, the clock stops after cycle 53, and
@@ -70,6 +70,40 @@ else
   print i_vret_na
   print i_vdd_na
   print vddp_mv
+
+* CURRENT BY BLOCK
+* Terminal currents of the devices at the end of the run. The kit's model gives PMOS currents with the
+* NMOS sign, hence the minus signs.
+  let array_vcell = 0
+  let array_nwell = 0
+  foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+      let array_vcell = array_vcell - @n.xmacro.xcore.xarray.xcell_{$r}_{$c}.xleft.xpu.nsg13_hv_pmos[ise] - @n.xmacro.xcore.xarray.xcell_{$r}_{$c}.xright.xpu.nsg13_hv_pmos[ise]
+      let array_nwell = array_nwell - @n.xmacro.xcore.xarray.xcell_{$r}_{$c}.xleft.xpu.nsg13_hv_pmos[ibe] - @n.xmacro.xcore.xarray.xcell_{$r}_{$c}.xright.xpu.nsg13_hv_pmos[ibe]
+    end
+  end
+  let rows_vret = 0
+  let rows_vdd = 0
+  foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let rows_vret = rows_vret - @n.xmacro.xcore.xsupply.xrow{$r}.xvret.nsg13_lv_pmos[ise]
+    let rows_vdd = rows_vdd - @n.xmacro.xcore.xsupply.xrow{$r}.xvdd.nsg13_hv_pmos[ise]
+  end
+  let i_array_na = 1e9*(array_vcell + array_nwell)
+  let i_rows_vret_na = 1e9*rows_vret
+  let i_rows_vdd_na = 1e9*rows_vdd
+  let i_header_na = -1e9*@n.xmacro.xcore.xsupply.xhdr.nsg13_hv_pmos[ise]
+  let i_clampv_na = -1e9*@n.xmacro.xcore.xsupply.xcvp.nsg13_hv_pmos[ise]
+  let i_vddp_sink_na = 1e9*@n.xmacro.xcore.xsupply.xdis.nsg13_hv_nmos[ide]
+  let i_supply_own_na = i_vret_na + i_vdd_na - i_array_na - i_header_na - i_clampv_na
+  let i_trim_pins_na = -1e9*(@vtrim0[i] + @vtrim1[i] + @vtrim2[i] + @vtrim3[i])
+  print i_array_na
+  print i_rows_vret_na
+  print i_rows_vdd_na
+  print i_header_na
+  print i_clampv_na
+  print i_vddp_sink_na
+  print i_supply_own_na
+  print i_trim_pins_na
 end
 .endc
 .end

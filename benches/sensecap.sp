@@ -84,9 +84,17 @@ cdout dout 0 10f
 .control
 save sbl
 tran 10p 8n
-meas tran t_low when v(sbl)=0.01 rise=1
-meas tran t_high when v(sbl)=0.05 rise=1
-let c_sense_ff = 1e15 * 1e-6 * (t_high - t_low) / 0.04
-print c_sense_ff
+* The slope over a fixed window after the test current starts: a threshold crossing would also catch the
+* kick of csel through the drawn coupling, which comes first.
+let v_start = -1
+let v_end = -1
+meas tran v_start find v(sbl) at=3.6n
+meas tran v_end find v(sbl) at=4.6n
+if v_end - v_start > 1m
+  let c_sense_ff = 1e15 * 1e-6 * 1e-9 / (v_end - v_start)
+  print c_sense_ff
+else
+  echo the sensed node did not rise under the test current
+end
 .endc
 .end

@@ -2,7 +2,7 @@ hakea wakeup: release of SLEEP to the first correct read, reads requested every 
 .include ../cells/hakea.spice
 .include trim_code.inc
 .include macro.inc
-.option method=gear klu
+.option method=gear klu trtol=2
 
 * Word 5 (0x5a) is taken in even cycles and word 10 (0xa5) in odd ones. Cycles 10 and 11 write them and
 * cycle 12 reads one. SLEEP is high for cycles 13 to 42. From the release on, a read is requested in

@@ -74,8 +74,9 @@ xrip retb ret vdd vdd sg13_hv_pmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u
 
 * HEADER
 * 640 um keeps the drop under 30 mV at 1 mA at typical (170 uA per 100 um at 30 mV). Off in retention it
-* leaks about 5.6 nA at ff, 85 C and 1.32 V (0.87 nA per 100 um), the largest share of the block.
-xhdr vddp hdrg vdd vdd sg13_hv_pmos w=640u l=0.45u as=256p ad=256p ps=1280.8u pd=1280.8u
+* leaks about 5.9 nA at ff, 85 C and 1.32 V (0.92 nA per 100 um), the largest share of the block. 80
+* fingers of 8 um with shared diffusions, as it will be drawn.
+xhdr vddp hdrg vdd vdd sg13_hv_pmos w=640u l=0.45u ng=80 as=124p ad=121.6p ps=687u pd=670u
 * The weak pull-down slews the header gate (about 1.5 pF), so vddp ramps over about 10 ns at typical
 * (26 ns at the slow corner) and the inrush into the vddp decoupling stays limited.
 xgn hdrg retb vss vss sg13_hv_nmos w=1.5u l=0.45u as=0.6p ad=0.6p ps=3.8u pd=3.8u
