@@ -3,9 +3,14 @@ CORNERS := typical slow fast sf fs
 SEEDS   ?= 200
 BENCHES := pattern access read_margin hold retention wakeup read_power wlgen wlrange sensecap readpath decoder supply
 LAYOUT  := build/layout/hakea_colslice.gds build/layout/hakea_sense.gds build/layout/hakea_column.gds
+BLOCKS  := wlgen wlrange decoder supply readpath sensecap hold read_margin write_margin write_storm
+CROSSINGS := slow_cold_high fast_hot_low slow_passives_low fast_passives_high
+comma   := ,
+empty   :=
+space   := $(empty) $(empty)
 export TMPDIR ?= /tmp
 
-.PHONY: all tables rtl netlists layout picture typ corners mc check clean
+.PHONY: all tables rtl netlists layout picture typ corners mc window crossings check clean
 
 all: netlists rtl $(LAYOUT)
 
@@ -51,9 +56,19 @@ mc: all
 	for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) read_margin hold --corner $$corner --samples $(SEEDS) || exit 1; done
 
+# Outside CI: the read window at every code and corner, and the block benches at the crossings of the ranges
+window: all
+	python3 scripts/window_map.py --samples 20 --final-samples 200
+
+crossings: all
+	for corner in $(CROSSINGS); do \
+	  signoff sim signoff/extra/crossings.toml $(BLOCKS) --corner $$corner --samples 0 --out build/crossings/$$corner || exit 1; done
+	signoff sim signoff/extra/column_crossings.toml sense_decision slice_return --corner $(subst $(space),$(comma),$(CROSSINGS)) --out build/crossings/column
+
 check: all
 	python3 tests/test_rnm.py
 	python3 tests/test_kit_rules.py
+	python3 tests/test_window.py
 	python3 scripts/kit_rules.py $(LAYOUT)
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 

@@ -83,13 +83,15 @@ Whole macro and benches
   ff and 85 C). Thick-oxide clamps are the planned fix.
 - **Co-simulated logic made the pattern slower.** ngspice cuts the truncation tolerance from 7 to 1 whenever XSPICE
   devices are present, which more than doubled the time points, and the co-simulated pattern also stopped with
-  "timestep too small" at the slow corner. The pattern keeps the logic as transistors.
+  "timestep too small" at the slow corner. The pattern keeps the logic as transistors. A second try with trtol set
+  back to 7 explicitly is in the table of the next section.
 - **The pattern takes about 70 minutes.** The whole macro is 4,465 PSP devices, and every model evaluation costs
   about 6 us, so one Newton iteration takes some 26 ms. The 2.8 us pattern at typical ran for 70 minutes with four
   other runs beside it, and 67 minutes at slow in CI, far past the 15 minutes that the plan allowed. The bench has a
-  120-minute allowance, and one CI run took 70 minutes and 6.7 CPU-hours.
+  120-minute allowance, and one CI run took 70 minutes and 6.7 CPU-hours. The next section has what was measured
+  since.
 - **"Timestep too small" at fs and fast.** The pattern stops 964 ns in at fs and 2343 ns in at fast, during the
-  reads, with the trouble at node vdd. Not fixed yet.
+  reads, with the trouble at node vdd. The cause and the cure are in the next section.
 - **Whole-macro transient at 4.5 minutes per 40 ns.** ngspice caps the internal step at TSTEP when no TMAX is given,
   and the decks asked for 20 ps. With a 100 to 200 ps cap the step follows the truncation error, and the first 40 ns
   took 41 s.
@@ -99,6 +101,116 @@ Whole macro and benches
 - **Yosys write_spice gave the wrong pin order.** It takes the port order of the Liberty cells (``CLK D Q RESET_B``)
   and leaves out the supplies, while the kit's SPICE cells are ``Q CLK D RESET_B VDD VSS``. The logic netlist is
   written by ``scripts/netlist_spice.py`` in the kit's SPICE order instead.
+
+Simulation time and transient stops
+-----------------------------------
+
+The whole-macro decks are hand-written testbenches on a shared include (``benches/macro.inc``) that models the
+chip's supply: VDD through 0.2 ohm with 200 pF of decoupling beside the macro, and VRET from a regulator that only
+sources. Clock and address are pulse sources, and the reads are checked by a loop in the control section.
+
+Each lever was measured on the first 460 ns of the pattern at typical (power-up and 13 writes), one ngspice thread
+each, side by side with other runs on the same machine. Time points and Newton iterations do not depend on the
+load of the machine; the CPU seconds carry a few per cent of spread.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck and options
+     - Time points
+     - Iterations
+     - CPU (s)
+     - Against the first
+   * - first-cut deck, Sparse, gear, TMAX 200 ps
+     - 4162
+     - 15302
+     - 572
+     - 1.00
+   * - the same with KLU
+     - 4162
+     - 15302
+     - 466
+     - 1.23
+   * - KLU, decoupling on VDD (200 pF) and VDDP (10 pF)
+     - 3824
+     - 13889
+     - 411
+     - 1.39
+   * - the same, TMAX 1 ns
+     - 2451
+     - 11099
+     - 325
+     - 1.76
+   * - the same, trapezoidal
+     - 1762
+     - 9505
+     - 278
+     - 2.06
+   * - hakea_ctrl through d_cosim (Icarus), trtol 7 set explicitly, trapezoidal, TMAX 1 ns
+     - 4347
+     - 17078
+     - 355
+     - 1.61
+   * - hand-written deck, gear, KLU, TMAX 1 ns, trtol 15
+     - 1813
+     - 9292
+     - 259
+     - 2.21
+   * - the same, trtol 7, reltol 2e-3
+     - 1829
+     - 9230
+     - 257
+     - 2.23
+   * - the same, reltol 1e-3, TMAX 200 ps
+     - 3802
+     - 13949
+     - 406
+     - 1.41
+   * - the same, trtol 2 (the decks' setting)
+     - 5802
+     - 20194
+     - 583
+     - 0.98
+   * - the same, TMAX 1 ns, trtol 1
+     - 6200
+     - 23088
+     - 664
+     - 0.86
+   * - the same, TMAX 1 ns, reltol 1e-4
+     - 7075
+     - 27225
+     - 778
+     - 0.74
+
+A write cycle costs about 100 time points at TMAX 1 ns: 40 to 45 around each clock edge, where the decoder's
+clock phases, the delay chains and the registers switch one after another, and one a nanosecond between. The
+d_cosim logic cost 1.28 times the same run with the logic as transistors, because every bridge event is a
+breakpoint. Only the settings that carry every run through (below) count, so the decks run at about the first
+cut's cost, and the 15-minute aim for a whole-macro run is not met.
+
+- **"Timestep too small" is a Newton divergence on a long step into an event.** The stops came at two kinds of
+  event: the periphery supply ramping through 0.2 to 0.6 V at power-up, when the decoder's delay chains and the
+  registers come alive in weak inversion, and the sense enable, when the StrongARMs regenerate. Bisecting the
+  fast corner's power-up stop (14.4 ns in) showed it needs the supply block with either hakea_ctrl or the
+  decoder's clock chains; with every other block replaced by resistive stand-ins it ran through, and no single
+  device of the chains was to blame. ngspice names node vdd only because it is the first node of the list;
+  with ngdebug set, KLU reports the matrix singular at a different internal node each time (numerical rank 102
+  of some 19,000).
+- **A rejected step does not recover.** Once the Newton iteration of a 1 ns step has diverged, the step is cut
+  by eight at a time down to 1e-21 s and fails at every size, while a run that never took the long step goes
+  through the same instant with 125 ps steps. So the cure is to keep the first attempt from diverging. A step
+  limit of 200 ps carries the power-up at all five corners (500 ps stops at slow, 1 ns at fast, slow, sf and
+  fs), and trtol 2 carries the sense enable, where the pattern stopped 924 to 965 ns in at slow and sf and
+  2163 to 2604 ns in at fast and typical with trtol 7. reltol 1e-4, the kit's advice, also works and costs
+  1.9 times as much.
+- **A controlled source in the stimulus slowed the run more than ten times.** With one E or B element driving
+  the eight DIN pins, 20 ns of the power-up took over 100 s against 14 s, and a voltage source in series with
+  another made KLU stop 16 ps in, where Sparse ran through. Every pin is now driven from a grounded source.
+- **Gear, not trapezoidal.** The trapezoidal rule took 30 % fewer points but stopped in the power-up at 17 to
+  22 ns, with TMAX 1 ns and 2 ns.
+- **Decoupling on the periphery supply.** VDDP had no capacitor of its own, so a clock edge of the logic drew
+  its charge through the 640 um header alone. With 10 pF of MIM there and the supply model's 200 pF on VDD the
+  point count fell by 8 %; the decoupling did not on its own end the stops.
 
 Column layout
 -------------
