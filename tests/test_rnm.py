@@ -123,20 +123,7 @@ def test_missing_folder_variable_fails():
 
 
 if __name__ == "__main__":
-    import tempfile
+    sys.path.insert(0, str(Path(__file__).resolve().parent))
+    import harness
 
-    failures = 0
-    for name, test in sorted(globals().items()):
-        if not name.startswith("test_"):
-            continue
-        try:
-            if "tmp_path" in test.__code__.co_varnames[: test.__code__.co_argcount]:
-                with tempfile.TemporaryDirectory() as folder:
-                    test(Path(folder))
-            else:
-                test()
-            print(f"pass {name}")
-        except AssertionError as error:
-            failures += 1
-            print(f"FAIL {name}: {error}")
-    sys.exit(1 if failures else 0)
+    harness.run(globals())
