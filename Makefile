@@ -1,7 +1,8 @@
 CONFIG  := signoff/hakea.toml
 CORNERS := typical slow fast sf fs
 SEEDS   ?= 200
-BENCHES := pattern access read_margin hold retention wakeup read_power wlgen wlrange sensecap readpath decoder supply
+BENCHES := pattern access read_margin hold retention wakeup read_power wlgen wlrange sensecap readpath decoder supply \
+           readpath_mismatch write_margin write_storm
 LAYOUT  := build/layout/hakea_colslice.gds build/layout/hakea_sense.gds build/layout/hakea_column.gds
 BLOCKS  := wlgen wlrange decoder supply readpath sensecap hold read_margin write_margin write_storm
 CROSSINGS := slow_cold_high fast_hot_low slow_passives_low fast_passives_high

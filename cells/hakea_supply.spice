@@ -81,8 +81,11 @@ xhdr vddp hdrg vdd vdd sg13_hv_pmos w=640u l=0.45u ng=80 as=124p ad=121.6p ps=68
 * (26 ns at the slow corner) and the inrush into the vddp decoupling stays limited.
 xgn hdrg retb vss vss sg13_hv_nmos w=1.5u l=0.45u as=0.6p ad=0.6p ps=3.8u pd=3.8u
 xgp hdrg retb vdd vdd sg13_hv_pmos w=4u l=0.45u as=1.6p ad=1.6p ps=8.8u pd=8.8u
-* vddp discharge, so that vddp settles near ground in retention
-xdis vddp ret vss vss sg13_hv_nmos w=0.5u l=1u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+* VDDP DISCHARGE
+* Takes vddp and its 10 pF of decoupling to ground within about 100 ns of RET at the slow corner, so that
+* PORB falls and the logic is held in reset through retention. 0.5/1 um took over 250 ns once the
+* decoupling was in.
+xdis vddp ret vss vss sg13_hv_nmos w=4u l=0.45u as=1.6p ad=1.6p ps=8.8u pd=8.8u
 
 * VDDP DECOUPLING
 * The header alone, at about 30 ohm, cannot feed the charge that a clock edge of the logic or a write

@@ -211,6 +211,11 @@ cut's cost, and the 15-minute aim for a whole-macro run is not met.
 - **Decoupling on the periphery supply.** VDDP had no capacitor of its own, so a clock edge of the logic drew
   its charge through the 640 um header alone. With 10 pF of MIM there and the supply model's 200 pF on VDD the
   point count fell by 8 %; the decoupling did not on its own end the stops.
+- **PORB fell late once VDDP had its decoupling.** The 0.5/1 um discharge device took more than 250 ns after RET
+  to bring the 10 pF of VDDP below the detector's falling trip at slow and fs, past the supply bench's window
+  (block benches at the crossings, slow_cold_high; supply, slow and fs). At 4/0.45 um PORB falls 41 to 121 ns
+  after RET over the five corners (supply, build/sim3-supply). It is on only in retention, so it costs nothing
+  while the periphery is powered.
 
 Column layout
 -------------

@@ -34,43 +34,37 @@ only a few thick-oxide gates on VDD stay powered.
 
 ## Results
 
-Every figure below is from the schematic (transistors with junction areas and estimated wire loads), from
-one whole `signoff run signoff/hakea.toml` (`make check` in CI on a clean clone), with the die's code 3 at every
-corner. The specification's limits are in `signoff/hakea.limits.toml`; the rows still open are listed with their reasons in
-`signoff/pending`.
+Figures are from the runs named in the last column, all under `signoff sim` on this machine with one ngspice thread
+a run. "Schematic" means the blocks' schematics with junction areas and estimated wire loads; the column slice and
+the sense amplifier are their extracted layouts (capacitance only) wherever the macro is simulated. The die's code
+per process is the one that `make window` chose on transistors (typical 5, slow 7, fast 5, sf 8, fs 3,
+`tables/window.txt`) until the model's trim replaces it. The specification's limits are in
+`signoff/hakea.limits.toml`, and every row still open is in `signoff/pending` with its reason and attempts.
 
-| Row | Limit | Figure | Corner of the run | Status |
-|---|---|---|---|---|
-| function_typical (pattern.bit_errors) | 0 | 0 bit errors | typical | met |
-| function_corners (pattern.bit_errors) | 0 | 0 bit errors at typical, slow and sf; no figure at fast and fs, where ngspice stops part-way | every corner | open |
-| read_access (access.t_access_ns) | 5 ns | 5.04 ns at -40 C, 5.84 ns at 85 C | slow | open |
-| read_margin (read_margin.rnm_mv, sigma/mean) | 0.2 | 0.20 typical, 0.28 slow, 0.18 fast, 0.11 sf, 2.10 fs (mean -11.6 mV), 200 samples each | every corner | open |
-| hold_low_node (hold.v_low_mv) | 80 mV | 26 mV worst at sf, 1.4 mV at fs; up to 228 mV at slow (200 samples each) | every corner | open |
-| retention_leakage (retention.i_per_bit_pa) | 500 pA | 617 pA (99 nA from VRET, 58 nA from VDD) | fast | open |
-| wake_up (wakeup.t_wake_ns) | 200 ns | 155 ns | slow | met |
-| read_power (read_power.p_uw) | 250 uW | 165 uW | typical | met |
-| wlgen_startup (wlgen.t_settle_ns) | 100 ns | 36 ns worst | every corner | met |
-| wlgen_droop (wlgen.droop_mv) | 20 mV | 9.3 mV worst | every corner | met |
-| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | RTL and mapped netlist | met |
-| trim_window, model_bitline, flow rows | | not built | | open |
+@@RESULTS@@
 
-The access device's off current decides the retention budget. `make tables` prints it first: 427 pA for
-sg13_lv_nmos 0.15/0.13 and 406 pA for 0.3/0.13 at ff, 85 C, VGS 0 and VDS 0.85 V, so 256 of the chosen device take
-104 nA, more than the 95 nA that the budget gave them.
-
-Rows of our own, met at every corner run: sensed-node capacitance 21.1 fF against a 27 fF budget (typical), generator
-steps of 25.6 to 32.7 mV, read and write sequences of the decoder in order, no unselected wordline above 1.6 mV, the
-read wordline no higher than VWL, and the clamps and READY held during a wake-up with undefined logic outputs. The
-generator spans 448 to 907 mV at typical, 491 to 910 mV at fs and 512 to 929 mV at slow (wlrange).
+Rows of our own, all met at every corner run: the drawn StrongARM decides with 20 mV on its input in 0.394 ns at
+slow (limit 0.4 ns) and the drawn slice returns a written bitline to ground in 0.340 ns at slow (limit 0.5 ns), both
+extracted (`signoff run signoff/hakea_column.toml`, which also gives zero DRC errors and an LVS match on both
+leaves); the sensed node carries 25.0 fF with the drawn leaves against a 27 fF budget (sensecap, typical); the
+read path under mismatch reads 200 samples at slow with no wrong read and no flip, 17.7 mV worst differential at
+SAE (readpath_mismatch); a write at VRET flips the cell 0.37 to 0.40 ns into a 9.6 ns wordline pulse in 200
+samples at sf (write_margin); 1000 writes into one column at fast leave the other cells' low nodes at 53 mV at most
+(write_storm); the generator's step, the decoder's sequences and levels, and the clamps and READY during a wake-up
+with undefined logic outputs.
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make typ` | every bench once at the typical corner through `signoff sim` |
-| `make check` | builds the logic netlist and runs `signoff run` on each configuration in `signoff/` (the test command of CI) |
-| `make corners` | every bench at the five corners |
+| `make typ` | every macro and block bench once at the typical corner through `signoff sim` |
+| `make check` | builds the logic netlist and the column layout, runs the scripts' tests and the kit-rule check, and `signoff run` on each configuration in `signoff/` (the test command of CI) |
+| `make corners` | every bench at the five corners, without mismatch |
 | `make mc SEEDS=200` | read margin and hold with mismatch at the five corners |
+| `make layout` | draws the column periphery with gdstk, checks LU.b and the wide-metal spacing on it, and runs DRC, LVS and extraction (`signoff run signoff/hakea_column.toml`) |
+| `make picture` | the PNG of the drawn column periphery in `doc/` (needs `$PYTHON_EXE` with KLayout) |
+| `make window` | outside CI: the read window of every code at the five corners on the critical-path deck; writes `tables/window.txt` and `benches/trim_code.inc` |
+| `make crossings` | outside CI: the block benches at the crossings of the specification's ranges (`signoff/extra/`) |
 | `make tables` | device tables in `tables/` |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. Open items are listed in `signoff/pending`.
@@ -79,11 +73,12 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. Open items 
 
 | Tool | Use |
 |---|---|
-| signoff | the project's sign-off command, provided by the machine; it runs the benches and judges each row |
+| signoff | the project's sign-off command, provided by the machine; it runs the benches, DRC, LVS and extraction, and judges each row |
 | ngspice 45 with the kit's OSDI models | every bench |
 | Yosys with read_slang | maps `hakea_ctrl` to the kit's standard cells |
 | Icarus Verilog | logic testbenches, on the RTL and on the mapped netlist with the kit's cell models |
-| Python 3 with NumPy | netlist and deck generators, device tables, read-margin post-processing |
+| Magic, netgen and KLayout | extraction, LVS and DRC inside signoff |
+| Python 3 with NumPy and gdstk 1.0.3 | layout drawing, netlist and deck generators, device tables, the read-window map, read-margin post-processing |
 | GNU make | the targets above |
 
 The IHP SG13G2 kit is expected under `$PDK_ROOT/ihp-sg13g2`.
