@@ -217,6 +217,98 @@ cut's cost, and the 15-minute aim for a whole-macro run is not met.
   after RET over the five corners (supply, build/sim3-supply). It is on only in retention, so it costs nothing
   while the periphery is powered.
 
+Corner crossings
+----------------
+
+The block benches ran once, outside CI, at the crossings of the specification's ranges that the locked corners do
+not reach (``make crossings``, ``signoff/extra/crossings.toml`` and ``column_crossings.toml``, without mismatch, the
+die's code of the process). The locked slow corner is already slow, cold and at low supply. Figures are schematic
+except the two drawn leaves' rows, which are extracted. The supply row was rerun after the VDDP discharge change
+(build/crossings/supply2); the rest is from build/crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (limit)
+     - slow_cold_high (ss, 1.32 V, -40 C)
+     - fast_hot_low (ff, 1.08 V, 85 C)
+     - slow_passives_low (ss, res and cap bcs)
+     - fast_passives_high (ff, res and cap wcs)
+   * - wlgen_startup (100 ns)
+     - 43.6
+     - 41.9
+     - 51.8
+     - 41.7
+   * - wlgen_droop (20 mV)
+     - 12.9
+     - 7.4
+     - 13.9
+     - 6.5
+   * - sense_node_cap (27 fF)
+     - 25.1
+     - 25.0
+     - 25.1
+     - 24.9
+   * - read_path_errors (0)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - decoder_read_order (1)
+     - 1
+     - **0**
+     - 1
+     - **0**
+   * - wake_clamps_held (1.0 V), wake_ready_low (0.1 V)
+     - 1.32, 0.001
+     - 1.08, 0.001
+     - 1.08, 0.001
+     - 1.32, 0.001
+   * - hold_low_node (80 mV, nominal cell)
+     - **179.6**
+     - 0.04
+     - **155.7**
+     - 0.03
+   * - read noise margin, nominal cell (mV)
+     - 121.5
+     - 285.8
+     - 45.7
+     - 385.4
+   * - write_margin (flip within 0.5 of the pulse, cell held)
+     - 0.042
+     - 0.046
+     - **not held**
+     - 0.043
+   * - write_storm (80 mV)
+     - 0.12
+     - 49.5
+     - 0.09
+     - 53.1
+   * - sense_decision (0.4 ns, extracted)
+     - 0.236
+     - 0.246
+     - 0.395
+     - 0.186
+   * - slice_return (0.5 ns, extracted)
+     - 0.220
+     - 0.214
+     - 0.310
+     - 0.178
+
+- **decoder_read_order at ff and 85 C.** At both fast crossings SAE falls 0.10 ns before the row boost does
+  (90.76 against 90.87 ns in the decoder bench), where the row wants it after. The wordline has fallen 0.17 ns
+  earlier still and the output latch holds the data, so the read itself is not affected, but the row is missed
+  there. The case is listed in ``signoff/pending``.
+- **Hold at cold.** Both slow crossings repeat the slow corner's hold miss (the kit model's 1e-15 S floor at
+  -40 C); nothing new.
+- **A write at VRET 0.75 V and -40 C leaves the written high node low.** At slow_passives_low, and at the locked
+  slow and fs corners (write_margin, nominal, build/sim3-wm), the cell flips within 0.45 ns but its high node is at
+  0.52 V (slow) and 0.64 V (fs) when the bench ends 10 ns after the wordline, short of the bench's 90 % of VRET: the
+  hv pull-up at 0.75 V is in weak inversion at -40 C. The cell keeps its state, and the next boosted read restores
+  it. The write_margin row is judged at sf, where it is met; the slow-corner case is listed.
+- **PORB at the slow crossings.** Before the VDDP discharge change, PORB did not fall within the supply bench at
+  slow_cold_high and slow_passives_low (see Simulation time and transient stops).
+
 Column layout
 -------------
 
