@@ -10,6 +10,7 @@ hakea pattern: checkerboard and its inverse written and read back in all 32 word
 .csparam period={period}
 .csparam first={first}
 .csparam supply={vdd}
+.csparam proc={proc}
 
 * CLOCK
 vclk clk_source 0 pulse(0 {vdd} 0 {edge} {edge} {period/2-edge} {period})
@@ -65,7 +66,14 @@ rdin7 din_source din7 200
 
 .control
 save dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7
-tran 200p 2800n 0 200p uic
+* At the fast corner (proc 2) the step is capped at 100 ps: with 200 ps the run stopped with "timestep
+* too small" at the sense enable of a read (1463.6 ns), and with 100 ps, or with the Sparse solver, it ran
+* through with the same result (design notes, Simulation time and transient stops).
+if proc = 2
+  tran 100p 2800n 0 100p uic
+else
+  tran 200p 2800n 0 200p uic
+end
 
 * READ CHECK
 * Each read is sampled 0.9 of a period after its rising edge. A failed measure keeps the vector's old

@@ -100,7 +100,10 @@ xdrv1 rdb1 wrb1 clampv wl1 vwl vddp vss hakea_wldrv
 * vddp once the read wordline enable rises, and the inverter fires when it has fallen about half-way.
 * The 6 um cap sets the sensed swing at about 45 mV, which the readpath_mismatch run (200 samples,
 * slow) needs for no wrong read; 3 um gave about 22 mV and 19 wrong reads.
-xtpre tnode rdwl vddp vddp sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* The precharge follows colphase, not rdwl: it lets go before rdwl rises and returns only when the
+* columns fall, so tnode stays low after the wordline closes and sae falls with the columns, after
+* the boost (decoder_read_order; with rdwl as its gate sae fell 0.02 to 0.09 ns before the boost).
+xtpre tnode colphase vddp vddp sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xtrep0 tnode vwl tfoot vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xtrep1 tnode vwl tfoot vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xtrep2 tnode vwl tfoot vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u

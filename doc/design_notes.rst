@@ -188,6 +188,12 @@ d_cosim logic cost 1.28 times the same run with the logic as transistors, becaus
 breakpoint. Only the settings that carry every run through (below) count, so the decks run at about the first
 cut's cost, and the 15-minute aim for a whole-macro run is not met.
 
+- **CI over its time budget.** The CI run of the design before the sense timer's precharge change (below, Corner
+  crossings) took 73 minutes wall and 8.6 CPU-hours on the CI machine (its own report: 4403 s, and 514 minutes of
+  user time in its children). The five pattern runs take about 70 CPU-minutes each, so they alone are some 6
+  CPU-hours. The aims of 15 minutes a whole-macro run, 2 CPU-hours for CI and a 2-core CI machine within 120
+  minutes are not met; ``make typ`` includes the pattern at typical and so takes over an hour. The levers that
+  the table shows (TMAX 1 ns, trtol 7) roughly halve the cost but stop the runs at the events below.
 - **"Timestep too small" is a Newton divergence on a long step into an event.** The stops came at two kinds of
   event: the periphery supply ramping through 0.2 to 0.6 V at power-up, when the decoder's delay chains and the
   registers come alive in weak inversion, and the sense enable, when the StrongARMs regenerate. Bisecting the
@@ -203,6 +209,17 @@ cut's cost, and the 15-minute aim for a whole-macro run is not met.
   fs), and trtol 2 carries the sense enable, where the pattern stopped 924 to 965 ns in at slow and sf and
   2163 to 2604 ns in at fast and typical with trtol 7. reltol 1e-4, the kit's advice, also works and costs
   1.9 times as much.
+- **The fast corner stopped again after the sense timer's change.** With the timer's precharge on the column
+  phase (Corner crossings, decoder_read_order) the pattern at fast stopped with "timestep too small" 3.6 ns
+  after the clock edge of the read of word 31 (1463.6 ns), at the sense enable, where the same deck had run
+  through at fast in CI before the change; typical, slow, sf and fs ran through with 0 bit errors
+  (build/fin/pattern-*). Five copies of the stopped run at fast, one thread each with four others beside
+  them: rshunt 1e12 stopped later (2583.6 ns, 40,506 points, 3883 s); the Sparse solver ran through with 0
+  bit errors (44,141 points, 4838 s); KLU with TMAX 100 ps ran through with 0 bit errors (54,543 points,
+  4715 s). The pattern deck now caps the step at 100 ps at the fast corner only (proc 2), where the step
+  limit is the tighter setting and the cost is about 1.2 times the stopped run's pace; the other corners keep
+  200 ps, with which they ran through. Runs with trtol 1 and reltol 1e-4 were still going when this was
+  written.
 - **A controlled source in the stimulus slowed the run more than ten times.** With one E or B element driving
   the eight DIN pins, 20 ns of the power-up took over 100 s against 14 s, and a voltage source in series with
   another made KLU stop 16 ps in, where Sparse ran through. Every pin is now driven from a grounded source.
@@ -295,10 +312,13 @@ except the two drawn leaves' rows, which are extracted. The supply row was rerun
      - 0.310
      - 0.178
 
-- **decoder_read_order at ff and 85 C.** At both fast crossings SAE falls 0.10 ns before the row boost does
-  (90.76 against 90.87 ns in the decoder bench), where the row wants it after. The wordline has fallen 0.17 ns
-  earlier still and the output latch holds the data, so the read itself is not affected, but the row is missed
-  there. The case is listed in ``signoff/pending``.
+- **decoder_read_order at ff and 85 C.** At both fast crossings SAE fell 0.10 ns before the row boost did
+  (90.76 against 90.87 ns in the decoder bench), where the row wants it after. The same miss came at typical, fast
+  and sf on the locked corners in CI, by 0.02 to 0.09 ns. The sense timer's precharge followed the read wordline
+  enable, so the timer reset, and SAE fell, as soon as the wordline closed. The precharge now follows the column
+  phase, and SAE falls with the columns: 0.62 to 0.98 ns after the boost at the five corners (decoder,
+  build/dec-*) and 0.61 and 0.80 ns after it at the two fast crossings (decoder, build/crossings2), so the row is
+  met at every corner and crossing. The table keeps the figures from before the change.
 - **Hold at cold.** Both slow crossings repeat the slow corner's hold miss (the kit model's 1e-15 S floor at
   -40 C); nothing new.
 - **A write at VRET 0.75 V and -40 C leaves the written high node low.** At slow_passives_low, and at the locked
@@ -516,7 +536,14 @@ Retention, hold and write
 Retention budget
 ----------------
 
-With thick-oxide clamps the macro draws 435.7 pA per bit in retention at fast (99.4 nA from VRET, 12.1 nA from VDD).
+The committed retention bench, with the stronger VDDP discharge device, gives 443.8 pA per bit at fast: 99.1 nA
+from VRET and 14.5 nA from VDD (retention, fast, build/ret-fast). Its per-block lines read: array 102.3 nA, the row
+switches 99.5 nA from VRET and 1.6 nA from VDD, header 5.8 nA, clampv driver 1.7 nA, the supply block's own gates
+3.8 nA, and 3.5 nA from the trim pins at code 5. The discharge device now holds VDDP at 0.08 mV and carries 86.6 nA
+to ground, current that the pins already deliver and that reaches ground this way rather than through the clamps
+(11 nA with the 0.5/1 um device). The table below is the earlier, finer breakdown.
+
+With thick-oxide clamps the macro drew 435.7 pA per bit in retention at fast (99.4 nA from VRET, 12.1 nA from VDD).
 The figure comes from a copy of the generated retention deck with ``reltol=1e-4`` and zero-volt meters at the blocks'
 ports, which change nothing else. The header and clampv driver figures are device terminal currents at the end of
 the same run. Those agree with the meters within 2 % at the row switches (99.8 against 99.4 nA from VRET), but not

@@ -130,7 +130,8 @@ part does not exist yet, and the case stands in ``signoff/pending``.
      - A configuration of kind analog for the drawn two-column periphery, with DRC, LVS, extracted simulation and a
        planted layout fault, feeding the access bench from the same extracted netlist.
      - hakea_column: DRC, LVS, extracted sense_decision and slice_return, planted fault pair_finger_on_sblb; the
-       access bench takes the extracted leaves once hakea.toml gives them their layout keys
+       access bench and the other whole-macro benches simulate the extracted leaves (layout keys of hakea_colslice
+       and hakea_sense in hakea.toml)
    * - W1
      - Replica timer sized from the timing figure, not from the -3 sigma cell's differential: with a 14 fF cap
        the weakest cell's differential is about zero once the reference bitline has risen 14 mV.
@@ -144,7 +145,8 @@ part does not exist yet, and the case stands in ``signoff/pending``.
        exist.
      - serious
      - Agreed, no fix within the periphery. With the 6 um cap and the interlocked boost, access is 6.53 and
-       8.44 ns at -40 and 85 C (critpath, slow, code 7). read_access stays pending with its attempts.
+       8.44 ns at -40 and 85 C (critpath, slow, code 7), and 6.66 and 8.68 ns on the whole macro with the drawn
+       leaves extracted (access, slow, build/fin/access-slow). read_access stays pending with its attempts.
      - critpath (make window), access bench
    * - W3
      - pret lifted to 0.55 V from boost leaves the VRET switch on once vcell passes VRET, so every boost opens
@@ -161,7 +163,7 @@ part does not exist yet, and the case stands in ``signoff/pending``.
      - serious
      - Not fixed here: the bleeder and the VRET pin contract belong to the supply block. The figure was the same
        before the change (43 fC). The suggested net-VRET-current row is passed on.
-     - not yet run
+     - not yet run; listed in ``signoff/pending`` under vret_source_only
    * - W5
      - blockb rises before VDDP has ramped, so during wake-up an undefined boost can pull pdd down with no pret
        interlock and join VDD to VRET.
@@ -169,7 +171,7 @@ part does not exist yet, and the case stands in ``signoff/pending``.
      - The pret interlock is back in the pdd stack (W3), so an undefined boost must also raise pret to VDD
        through request, which needs blockb and boost together; that is still possible during the ramp. Gating
        blockb with PORB as suggested needs a change in the supply block's always-on gates and is passed on.
-     - not yet run (wake-up with boost forced to mid-rail)
+     - not yet run (wake-up with boost forced to mid-rail); listed in ``signoff/pending`` as wake_boost_midrail
    * - W6
      - The replica is on the static vwl from the enable, while the cells wait for their wordline to rise, so
        the timer runs about 0.15 ns ahead.

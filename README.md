@@ -34,21 +34,40 @@ only a few thick-oxide gates on VDD stay powered.
 
 ## Results
 
-Figures are from the runs named in the last column, all under `signoff sim` on this machine with one ngspice thread
-a run. "Schematic" means the blocks' schematics with junction areas and estimated wire loads; the column slice and
-the sense amplifier are their extracted layouts (capacitance only) wherever the macro is simulated. The die's code
-per process is the one that `make window` chose on transistors (typical 5, slow 7, fast 5, sf 8, fs 3,
-`tables/window.txt`) until the model's trim replaces it. The specification's limits are in
+Figures are from the runs named in the last column, all under `signoff sim` on this machine with one ngspice thread a
+run, except the one copy run named in its row. "Schematic" means the blocks' schematics with junction areas and
+estimated wire loads; the column slice and the sense amplifier are their extracted layouts (capacitance only) wherever
+the macro is simulated. The die's code per process is the one that `make window` chose on transistors (typical 5, slow
+7, fast 5, sf 8, fs 3, `tables/window.txt`) until the model's trim replaces it. The specification's limits are in
 `signoff/hakea.limits.toml`, and every row still open is in `signoff/pending` with its reason and attempts.
 
-@@RESULTS@@
+| Row | Limit | Where the specification sets it | Figure | Met | Run |
+|---|---|---|---|---|---|
+| function_typical | 0 bit errors | typical | 0 | yes | pattern, typical, build/fin/pattern-typical |
+| function_corners | 0 bit errors | every corner | 0 at typical, slow, fast, sf and fs | yes | pattern, build/fin/pattern-*; fast from a copy of build/fin/pattern-fast with the deck's 100 ps step cap at fast |
+| read_access | 5 ns | slow, 1.08 V, -40 and 85 C, extracted periphery | 6.66 ns at -40 C, 8.68 ns at 85 C (code 7) | no | access, slow, build/fin/access-slow |
+| read_margin | sigma/mean 0.2 | 200 samples, every corner, die's code | typical 0.152, slow 1.128, fast 0.120, sf 0.155, fs 0.277 | no (slow, fs) | read_margin, 200 samples each, make window (tables/window.txt) |
+| read_margin_mean | above 0 | 200 samples, every corner | typical 252.9, slow 31.3, fast 331.5, sf 240.6, fs 122.4 mV | yes | as read_margin |
+| hold_low_node | 80 mV | 200 samples, every corner | typical 0.10, slow 227.6, fast 0.13, sf 26.0, fs 1.37 mV | no (slow) | hold, 200 samples each |
+| retention_leakage | 500 pA a bit | fast, 85 C, VRET 0.85 V, VDD 1.32 V | 443.8 pA | yes | retention, fast, build/ret-fast |
+| wake_up | 200 ns | slow | 156.4 ns | yes | wakeup, slow, build/fin/wakeup-slow |
+| read_power | 250 uW | typical, 1.2 V, 27 C, alternating reads at 50 MHz | 197.1 uW | yes | read_power, typical, build/fin/read_power-typical |
+| wlgen_startup | 100 ns | every corner | typical 42.8, slow 62.3, fast 34.0, sf 55.7, fs 44.0 ns | yes | wlgen, build/fin/wlgen-* |
+| wlgen_droop | 20 mV | every corner | typical 9.4, slow 11.6, fast 8.0, sf 9.4, fs 9.4 mV | yes | wlgen, build/fin/wlgen-* |
+| logic_bench | 0 failures | RTL and mapped netlist | 0 | yes | logic_bench (Icarus), make check |
+| logic_reset | 0 unknown outputs | after reset | 0 | yes | logic_reset (Icarus), make check |
+| trim_window | at least 0 codes | 40 combinations | not built | no | the model and `make trim` are not built |
+| model_bitline | 15 % | every corner | not built | no | the Python model is not built |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns, at least 0 ns | slow and fast, 5 % derate | not built | no | the OpenROAD flow of hakea_ctrl is not built |
+| read_margin_stretch (stretch) | sigma/mean 0.1667 | 200 samples, every corner | as read_margin | no (slow, fs) | as read_margin |
+| retention_leakage_stretch (stretch) | 200 pA a bit | fast | 443.8 pA | no | as retention_leakage |
 
 Rows of our own, all met at every corner run: the drawn StrongARM decides with 20 mV on its input in 0.394 ns at
 slow (limit 0.4 ns) and the drawn slice returns a written bitline to ground in 0.340 ns at slow (limit 0.5 ns), both
 extracted (`signoff run signoff/hakea_column.toml`, which also gives zero DRC errors and an LVS match on both
 leaves); the sensed node carries 25.0 fF with the drawn leaves against a 27 fF budget (sensecap, typical); the
-read path under mismatch reads 200 samples at slow with no wrong read and no flip, 17.7 mV worst differential at
-SAE (readpath_mismatch); a write at VRET flips the cell 0.37 to 0.40 ns into a 9.6 ns wordline pulse in 200
+read path under mismatch reads 200 samples at slow with no wrong read and no flip, 17.6 mV worst differential at
+SAE (readpath_mismatch, build/rpm-slow); a write at VRET flips the cell 0.37 to 0.40 ns into a 9.6 ns wordline pulse in 200
 samples at sf (write_margin); 1000 writes into one column at fast leave the other cells' low nodes at 53 mV at most
 (write_storm); the generator's step, the decoder's sequences and levels, and the clamps and READY during a wake-up
 with undefined logic outputs.
@@ -57,7 +76,7 @@ with undefined logic outputs.
 
 | Command | What it does |
 |---|---|
-| `make typ` | every macro and block bench once at the typical corner through `signoff sim` |
+| `make typ` | every macro and block bench once at the typical corner through `signoff sim`; the whole-macro pattern alone takes about 70 minutes on one thread, so this takes over an hour |
 | `make check` | builds the logic netlist and the column layout, runs the scripts' tests and the kit-rule check, and `signoff run` on each configuration in `signoff/` (the test command of CI) |
 | `make corners` | every bench at the five corners, without mismatch |
 | `make mc SEEDS=200` | read margin and hold with mismatch at the five corners |
