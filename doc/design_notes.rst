@@ -193,7 +193,10 @@ cut's cost, and the 15-minute aim for a whole-macro run is not met.
   user time in its children). The five pattern runs take about 70 CPU-minutes each, so they alone are some 6
   CPU-hours. The aims of 15 minutes a whole-macro run, 2 CPU-hours for CI and a 2-core CI machine within 120
   minutes are not met; ``make typ`` includes the pattern at typical and so takes over an hour. The levers that
-  the table shows (TMAX 1 ns, trtol 7) roughly halve the cost but stop the runs at the events below.
+  the table shows (TMAX 1 ns, trtol 7) roughly halve the cost but stop the runs at the events below. With the
+  timer change and the fast corner's 100 ps cap, ``.ci/run`` on a clean clone with an empty HOME on this
+  machine (8 cores) took 81 minutes wall (4856 s) and 8.6 CPU-hours (515 minutes user and 1.2 minutes system
+  time in its children), the five patterns running side by side for most of it.
 - **"Timestep too small" is a Newton divergence on a long step into an event.** The stops came at two kinds of
   event: the periphery supply ramping through 0.2 to 0.6 V at power-up, when the decoder's delay chains and the
   registers come alive in weak inversion, and the sense enable, when the StrongARMs regenerate. Bisecting the
@@ -218,8 +221,9 @@ cut's cost, and the 15-minute aim for a whole-macro run is not met.
   bit errors (44,141 points, 4838 s); KLU with TMAX 100 ps ran through with 0 bit errors (54,543 points,
   4715 s). The pattern deck now caps the step at 100 ps at the fast corner only (proc 2), where the step
   limit is the tighter setting and the cost is about 1.2 times the stopped run's pace; the other corners keep
-  200 ps, with which they ran through. Runs with trtol 1 and reltol 1e-4 were still going when this was
-  written.
+  200 ps, with which they ran through. trtol 1 with 200 ps also ran through with 0 bit errors (55,908
+  points, 5131 s); a sixth copy with reltol 1e-4 was stopped unfinished after 86 CPU-minutes to free the
+  cores.
 - **A controlled source in the stimulus slowed the run more than ten times.** With one E or B element driving
   the eight DIN pins, 20 ns of the power-up took over 100 s against 14 s, and a voltage source in series with
   another made KLU stop 16 ps in, where Sparse ran through. Every pin is now driven from a grounded source.

@@ -48,7 +48,7 @@ the macro is simulated. The die's code per process is the one that `make window`
 | read_access | 5 ns | slow, 1.08 V, -40 and 85 C, extracted periphery | 6.66 ns at -40 C, 8.68 ns at 85 C (code 7) | no | access, slow, build/fin/access-slow |
 | read_margin | sigma/mean 0.2 | 200 samples, every corner, die's code | typical 0.152, slow 1.128, fast 0.120, sf 0.155, fs 0.277 | no (slow, fs) | read_margin, 200 samples each, make window (tables/window.txt) |
 | read_margin_mean | above 0 | 200 samples, every corner | typical 252.9, slow 31.3, fast 331.5, sf 240.6, fs 122.4 mV | yes | as read_margin |
-| hold_low_node | 80 mV | 200 samples, every corner | typical 0.10, slow 227.6, fast 0.13, sf 26.0, fs 1.37 mV | no (slow) | hold, 200 samples each |
+| hold_low_node | 80 mV | 200 samples, every corner | typical 0.10, slow 227.6 (230.2 with CI's samples), fast 0.13, sf 26.0, fs 1.37 mV | no (slow) | hold, 200 samples each |
 | retention_leakage | 500 pA a bit | fast, 85 C, VRET 0.85 V, VDD 1.32 V | 443.8 pA | yes | retention, fast, build/ret-fast |
 | wake_up | 200 ns | slow | 156.4 ns | yes | wakeup, slow, build/fin/wakeup-slow |
 | read_power | 250 uW | typical, 1.2 V, 27 C, alternating reads at 50 MHz | 197.1 uW | yes | read_power, typical, build/fin/read_power-typical |
