@@ -103,6 +103,7 @@ xdrv1 rdb1 wrb1 clampv wl1 vwl vddp vss hakea_wldrv
 * The precharge follows colphase, not rdwl: it lets go before rdwl rises and returns only when the
 * columns fall, so tnode stays low after the wordline closes and sae falls with the columns, after
 * the boost (decoder_read_order; with rdwl as its gate sae fell 0.02 to 0.09 ns before the boost).
+* With CLK held high tnode floats, and rdok keeps sae low unless a read is registered.
 xtpre tnode colphase vddp vddp sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xtrep0 tnode vwl tfoot vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xtrep1 tnode vwl tfoot vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u

@@ -220,8 +220,8 @@ cut's cost, and the 15-minute aim for a whole-macro run is not met.
   them: rshunt 1e12 stopped later (2583.6 ns, 40,506 points, 3883 s); the Sparse solver ran through with 0
   bit errors (44,141 points, 4838 s); KLU with TMAX 100 ps ran through with 0 bit errors (54,543 points,
   4715 s). The pattern deck now caps the step at 100 ps at the fast corner only (proc 2), where the step
-  limit is the tighter setting and the cost is about 1.2 times the stopped run's pace; the other corners keep
-  200 ps, with which they ran through. trtol 1 with 200 ps also ran through with 0 bit errors (55,908
+  limit is the tighter setting; it takes about 1.2 times the points of a 200 ps run (the rshunt copy had 40,506
+  points by 2583.6 ns). The other corners keep 200 ps, with which they ran through. trtol 1 with 200 ps also ran through with 0 bit errors (55,908
   points, 5131 s); a sixth copy with reltol 1e-4 was stopped unfinished after 86 CPU-minutes to free the
   cores.
 - **A controlled source in the stimulus slowed the run more than ten times.** With one E or B element driving
@@ -544,8 +544,8 @@ The committed retention bench, with the stronger VDDP discharge device, gives 44
 from VRET and 14.5 nA from VDD (retention, fast, build/ret-fast). Its per-block lines read: array 102.3 nA, the row
 switches 99.5 nA from VRET and 1.6 nA from VDD, header 5.8 nA, clampv driver 1.7 nA, the supply block's own gates
 3.8 nA, and 3.5 nA from the trim pins at code 5. The discharge device now holds VDDP at 0.08 mV and carries 86.6 nA
-to ground, current that the pins already deliver and that reaches ground this way rather than through the clamps
-(11 nA with the 0.5/1 um device). The table below is the earlier, finer breakdown.
+to ground (11 nA with the 0.5/1 um device). Only the pins deliver current, so this is part of the pins' total, not
+added to it; which blocks feed VDDP with it was not traced. The table below is the earlier, finer breakdown.
 
 With thick-oxide clamps the macro drew 435.7 pA per bit in retention at fast (99.4 nA from VRET, 12.1 nA from VDD).
 The figure comes from a copy of the generated retention deck with ``reltol=1e-4`` and zero-volt meters at the blocks'

@@ -35,16 +35,17 @@ only a few thick-oxide gates on VDD stay powered.
 ## Results
 
 Figures are from the runs named in the last column, all under `signoff sim` on this machine with one ngspice thread a
-run, except the one copy run named in its row. "Schematic" means the blocks' schematics with junction areas and
-estimated wire loads; the column slice and the sense amplifier are their extracted layouts (capacitance only) wherever
-the macro is simulated. The die's code per process is the one that `make window` chose on transistors (typical 5, slow
-7, fast 5, sf 8, fs 3, `tables/window.txt`) until the model's trim replaces it. The specification's limits are in
-`signoff/hakea.limits.toml`, and every row still open is in `signoff/pending` with its reason and attempts.
+run, or, where the row says so, the clean-clone run of `.ci/run`. "Schematic" means the blocks' schematics with
+junction areas and estimated wire loads; the column slice and the sense amplifier are their extracted layouts
+(capacitance only) wherever the macro is simulated. The die's code per process is the one that `make window` chose on
+transistors (typical 5, slow 7, fast 5, sf 8, fs 3, `tables/window.txt`) until the model's trim replaces it. The
+specification's limits are in `signoff/hakea.limits.toml`, and every row still open is in `signoff/pending` with its
+reason and attempts.
 
 | Row | Limit | Where the specification sets it | Figure | Met | Run |
 |---|---|---|---|---|---|
 | function_typical | 0 bit errors | typical | 0 | yes | pattern, typical, build/fin/pattern-typical |
-| function_corners | 0 bit errors | every corner | 0 at typical, slow, fast, sf and fs | yes | pattern, build/fin/pattern-*; fast from a copy of build/fin/pattern-fast with the deck's 100 ps step cap at fast |
+| function_corners | 0 bit errors | every corner | 0 at typical, slow, fast, sf and fs | yes | pattern at all five in the clean-clone CI run (`.ci/run`, build/signoff/hakea); typical, slow, sf and fs also build/fin/pattern-* |
 | read_access | 5 ns | slow, 1.08 V, -40 and 85 C, extracted periphery | 6.66 ns at -40 C, 8.68 ns at 85 C (code 7) | no | access, slow, build/fin/access-slow |
 | read_margin | sigma/mean 0.2 | 200 samples, every corner, die's code | typical 0.152, slow 1.128, fast 0.120, sf 0.155, fs 0.277 | no (slow, fs) | read_margin, 200 samples each, make window (tables/window.txt) |
 | read_margin_mean | above 0 | 200 samples, every corner | typical 252.9, slow 31.3, fast 331.5, sf 240.6, fs 122.4 mV | yes | as read_margin |
