@@ -11,7 +11,9 @@ empty   :=
 space   := $(empty) $(empty)
 export TMPDIR ?= /tmp
 
-.PHONY: all tables rtl netlists layout picture typ corners mc window crossings check clean
+TRIM_CORNERS := trim_tt,trim_ss,trim_ff,trim_sf,trim_fs
+
+.PHONY: all tables rtl netlists layout picture typ corners mc window crossings model trim check clean
 
 all: netlists rtl $(LAYOUT)
 
@@ -66,7 +68,19 @@ crossings: all
 	  signoff sim signoff/extra/crossings.toml $(BLOCKS) --corner $$corner --samples 0 --out build/crossings/$$corner || exit 1; done
 	signoff sim signoff/extra/column_crossings.toml sense_decision slice_return --corner $(subst $(space),$(comma),$(CROSSINGS)) --out build/crossings/column
 
+# MODEL AND TRIM
+# The model at every corner, and the production trim at 27 C, 1.2 V and VRET 0.8 V for each process, then
+# the chosen codes on the critical-path deck at three process corners.
+model: all
+	signoff sim $(CONFIG) model --out build/model -j 5
+
+trim: all
+	signoff sim signoff/extra/trim.toml model --corner $(TRIM_CORNERS) --out build/trim -j 5
+	python3 -m model trim build/trim
+	signoff sim signoff/extra/trim.toml critpath --corner trim_tt,trim_ss,trim_ff --out build/trim-confirm -j 3
+
 check: all
+	python3 tests/test_model.py
 	python3 tests/test_rnm.py
 	python3 tests/test_kit_rules.py
 	python3 tests/test_window.py

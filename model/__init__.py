@@ -1,0 +1,1 @@
+"""Read-path model of hakea-retain: bitline differential, sense offset, read-disturb boundary and hold node."""
