@@ -666,3 +666,87 @@ critical-path deck (``make window``, ``tables/window.txt``). Figures below are s
   whole read path (readpath_mismatch, slow, code 7: differential at sae 62.8 and 61.2 mV mean, 17.7 mV
   worst). The butterfly holds both bitlines at ground and the row boosted for good, which a read of a few
   ns does not reach.
+
+Flow
+----
+
+``scripts/flow.sh`` places and routes ``hakea_ctrl`` in the kit's stock OpenROAD flow (platform ihp-sg13g2) and
+then times the routed block at the slow and the fast Liberty corner, one corner loaded at a time, with the flow's
+extracted parasitics and a 5 % derate. The flow starts from the mapped netlist of ``make rtl``, after the script
+has checked that it holds the same cells as the netlist that the transistor benches simulate, so the routed
+logic is the simulated logic plus the flow's clock tree, buffers and resizing. It works in the signoff run folder,
+or in ``build/flow`` when run by hand.
+
+The constraints are in ``flow/constraint.sdc``. CLK runs at 50 MHz, and every port budget counts from the CLK
+pin, because the decoder and the chip see CLK there and not through the block's tree.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ports
+     - Budget
+     - Reason
+   * - cen, wen, addr, din
+     - arrive at most 18 ns after CLK, held 0 ns
+     - registered on the next rising edge
+   * - addr_q, rd, wr
+     - settled 0.4 ns after CLK
+     - the decoder's delayed clock samples them
+   * - din_q
+     - settled 1.0 ns after CLK
+     - the write drivers take it with WE, 1.7 ns after CLK at slow (decoder bench)
+   * - gen_en, clamp, gate, ready_core
+     - settled 10 ns after CLK
+     - the supply block and the generator respond within the clock's high phase
+   * - sleep, porb
+     - 2 ns to the first synchronizer stage, no hold check
+     - asynchronous, each enters a two-stage synchronizer
+
+Settings that mattered:
+
+- ``CORNERS = slow fast`` with ``HOLD_SLACK_MARGIN`` and ``SETUP_SLACK_MARGIN`` of 50 ps, so that the repair
+  sees both corners.
+- ``SKIP_CTS_REPAIR_TIMING`` with ``flow/post_cts.tcl``, which reads the constraints again with the clock
+  propagated before the repair, so that the output budgets include the tree.
+- Clusters of at most 8 sinks (Liberty's fanout limit), a buffer distance of 100 um, Metal1 to Metal5 tracks on
+  the cells' 0.48 by 0.42 um grid and a global-routing layer adjustment of 0.3.
+- Fill without decap cells, and a fixed router seed.
+
+Results (``signoff sim signoff/hakea.toml flow``, one run, build/sim-flow; 200 s wall and 188 s CPU for the
+flow, two cores allowed):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow (1.08 V, 125 C)
+     - Fast (1.32 V, -40 C)
+   * - router violations
+     - 0
+     - 0
+   * - worst setup slack
+     - -0.240 ns (addr_q)
+     - 0.126 ns
+   * - worst hold slack
+     - 0.290 ns
+     - 0.123 ns
+
+The detailed router took 152 s on the mapped netlist, most of it on its last one or two violations, against
+three iterations and a few seconds on the flow's own synthesis.
+
+- **Registered address 0.64 ns after CLK at the slow corner.** The clock tree puts the registers 0.32 ns behind
+  the CLK pin, and a dfrbpq_2 adds 0.32 ns, against the read budget's 0.4 ns for CLK to the registered address.
+  The decoder's clkd rises 0.65 ns after CLK at slow. In copies of the decoder bench at slow, with the write
+  cycle's address and request moved later, the decoder worked with them 0.40, 0.55 and 0.60 ns after CLK, and
+  at 0.90 ns a wrong row's boost rose to 1.10 V and the write order failed (build/sim-flow-dec/late_*). The
+  transistor benches do not show this, because the mapped netlist that they simulate has no tree and CLK
+  drives the registers directly. Three flow changes were tried, on the flow's own synthesis and with din_q
+  still held to 0.4 ns:
+
+  1. outputs without port buffers: -0.339 ns, against -0.465 ns with them (build/flow-a1, build/flow-a0);
+  2. also sg13g2_buf_8 in the tree and 100 um clusters: -0.254 ns (build/flow-a2), which the flow keeps;
+  3. sg13g2_buf_16 as root and tree buffer with one clustering level: -0.261 ns (build/flow-a3).
+
+  No setting of the flow removes the tree, whose two levels alone take 0.32 ns at slow. The row stays open.
+  A fix has to come from the decoder, whose delayed clock could be taken from the block's tree or lengthened
+  by its insertion delay, and the decoder bench would then have to show the new margin.
