@@ -750,3 +750,174 @@ three iterations and a few seconds on the flow's own synthesis.
   No setting of the flow removes the tree, whose two levels alone take 0.32 ns at slow. The row stays open.
   A fix has to come from the decoder, whose delayed clock could be taken from the block's tree or lengthened
   by its insertion delay, and the decoder bench would then have to show the new margin.
+
+Model and production trim
+-------------------------
+
+The model (``python3 -m model``, ``model/``) predicts the read at one corner from block benches that it runs
+itself under the signoff header and netlist, so that every parameter comes from the same corner as the figure
+that it is judged against. ``make model`` runs it at the five corners, and CI runs it as the command bench
+``model`` for the row model_bitline.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Block bench (deck in the run folder)
+     - What the model takes from it
+   * - Generator
+     - ``levels``: sixteen generators at their operating point
+     - the wordline level of each code
+   * - Sense timer
+     - ``timers``: sixteen replica timers on those levels
+     - delay from the read wordline enable to SAE at each code
+   * - Decoder
+     - ``decoder``: the whole decoder with the wordline rail held at one code
+     - clock to wordline and clock to SAE
+   * - Access device
+     - ``access``: a half cell with its storage node held, over wordline, node and bitline
+     - the read current table
+   * - Pull-up
+     - ``pull_up``: a half cell over gate and node voltage
+     - the refill of the storage nodes
+   * - Boosted row
+     - ``boost``: the row switch lifting a row loaded as in the read-path deck, wordline low
+     - the cell supply and both storage nodes against time, and the low node's capacitance from a 0.2 uA
+       probe held for as long as the read develops
+   * - Column
+     - ``sensecap``: the project's bench
+     - the sensed node's capacitance, and the kick that the column select leaves on both sensed nodes
+   * - Mismatch
+     - ``mismatch``: 24 draws each of the half cell's read current, of one side of the StrongARM's pair, and of
+       the butterfly at every code's level (the corner's header with the kit's mismatch sections)
+     - sigma of the access device's threshold, the StrongARM's offset, and the read noise margin's mean and
+       sigma at each code
+   * - Retention
+     - ``hold``: a half cell in retention with its low node swept
+     - the leakage into the low node from the pull-up side and out through the access device
+   * - Comparison
+     - ``readpath``: the project's read-path deck at the die's code
+     - the transistors' differential at SAE, and SAE to output
+
+The equations are in ``model/equations.py``. The two storage nodes follow the boosted row's trajectories less the
+charge that the read takes out of them, the pull-ups give back the difference that the lower node voltage makes,
+and each bitline integrates its access device's current from where the column select left it. The access
+device's threshold shift acts as a shift of its wordline. The hold node is where the pull-up side's leakage
+meets the access device's, each written with the kit's 1e-15 S term beside its channel current. For every code
+the model gives the access time, the chance that the weakest access device reads wrong (its differential at SAE
+under the StrongARM's offset), the chance that a cell flips (read noise margin below zero), and the yield of a
+256-bit die that reads every bit through both access devices and flips none.
+
+Results at the locked corners (``signoff sim signoff/hakea.toml model``, build/sim-model):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Die code
+     - Model at SAE
+     - Read-path deck, 1 / 0
+     - Error
+     - StrongARM offset sigma
+     - Hold node (nominal)
+   * - typical
+     - 6
+     - 58.9 mV
+     - 53.6 / 53.4 mV
+     - 10.2 %
+     - 5.2 mV
+     - 0.02 mV
+   * - slow
+     - 7
+     - 60.4 mV
+     - 53.2 / 57.7 mV
+     - 13.5 %
+     - 4.5 mV
+     - 156.2 mV
+   * - fast
+     - 6
+     - 74.3 mV
+     - 71.0 / 71.0 mV
+     - 4.7 %
+     - 6.8 mV
+     - 0.03 mV
+   * - sf
+     - 8
+     - 39.0 mV
+     - 38.3 / 38.1 mV
+     - 2.3 %
+     - 5.1 mV
+     - 1.1 mV
+   * - fs
+     - 4
+     - 58.2 mV
+     - 52.4 / 53.8 mV
+     - 10.9 %
+     - 4.5 mV
+     - 0.2 mV
+
+The model runs in about 90 s a corner (80 CPU-seconds of ngspice and the rest in Python).
+
+- **The sensed side alone came out twice the transistors.** A model of the sensed bitline fed by the cell's
+  read current at DC gave 66 mV against 35 mV at typical, code 5 (88 %). The boost lifts the low node to about
+  0.2 V before the wordline rises, because the high node lags the cell supply, and that node then feeds the
+  reference bitline through its own access device. The model now has both sides.
+- **Reference side with a short probe.** With the lifted node emptying into the reference bitline, and its
+  capacitance from a 1 uA probe of 0.2 ns, the error was 13.3 % at typical and 4.3 % at fast but 43, 32 and 34 %
+  at slow, sf and fs (codes 5, 7, 5, 8, 3).
+- **Four nodes, the column's kick, and a probe as long as the read.** The column select and the release of the
+  predischarge leave both sensed nodes 25 to 30 mV under ground, which the cells' currents recover first; the
+  storage nodes follow the boosted row less the charge that the read takes. With the 0.2 ns probe (4.0 fF) the
+  error was still 15.8 % at typical and 31 % at slow, and the reference side came out about 8 mV short at
+  typical. The low node's capacitance over a whole read is larger than over 0.2 ns, because the other node
+  answers through the pull-up's gate; a 0.2 uA probe held for the read's development gives 4.3 fF, and every
+  corner is then within 14 %.
+- **Low node off the sweep at fast.** The hold deck took the pull-up's current from VRET, which at ff and 85 C
+  carries the n-well's junction leakage as well, so the two leakages never balanced between ground and VRET.
+  The pull-up side is now what flows into the node less what the bitline takes.
+- **The critical-path deck's flops.** signoff adds the kit's standard cells only to plain decks, so the trim
+  window bench includes the kit's standard-cell netlist itself.
+
+``make trim`` runs the model at 27 C, 1.2 V and VRET 0.8 V for each process (the corners of
+``signoff/extra/trim.toml``), picks the code midway between the lowest code that reads within 5 ns with a
+256-bit die yield of 99 % and the highest code that leaves every cell intact (a flip no likelier than a read
+margin 5 sigma under its mean, the specification's margin), and writes ``benches/trim_code.inc`` and
+``tables/trim.csv``. Where the two edges cross, the lowest code that reads is taken, since the macro must
+read. It then runs the critical-path deck at the chosen codes at trim_tt, trim_ss and trim_ff.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - Lowest code that reads (model)
+     - Highest intact code (model)
+     - Die code
+     - Critical path at 27 C, 1.2 V
+   * - tt
+     - 6
+     - 6
+     - 6
+     - 4.71 ns, no error, no flip
+   * - ss
+     - 7
+     - 6
+     - 7
+     - 5.07 ns, no error, no flip
+   * - ff
+     - 6
+     - 6
+     - 6
+     - 3.75 ns, no error, no flip
+   * - sf
+     - 8
+     - 8
+     - 8
+     - not run
+   * - fs
+     - 4
+     - 4
+     - 4
+     - not run
+
+These replace the codes that the read-window map chose on transistors (5, 7, 5, 8, 3). The confirmation at
+ss reads in 5.07 ns where the model put code 7 at 4.77 ns.

@@ -18,6 +18,8 @@ def bench():
             table.write(f"{row['code']},{row['vwl_mv']:.2f},{row['t_access_ns']:.4f},{row['read_fail_per_bit']:.4e},"
                         f"{row['flip_per_bit']:.4e},{row['die_yield']:.6f}\n")
     print(f"die_code = {result['die_code']}")
+    for row in result["rows"]:
+        print(f"vwl_code{row['code']}_mv = {row['vwl_mv']:.1f}")
     print(f"dv_model_mv = {1e3 * result['model_dv']:.3f}")
     print(f"dv_one_mv = {1e3 * result['transistor_dv'][0]:.3f}")
     print(f"dv_zero_mv = {1e3 * result['transistor_dv'][1]:.3f}")

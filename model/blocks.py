@@ -314,13 +314,17 @@ def decoder_timing(setting, level):
 
 
 def read_path(setting, level):
-    """The read-path deck at one wordline level: differential at sae for a 1 and a 0, sae to output.
+    """The read-path deck at one wordline level.
 
-    Also returns the deck's sensed differential against time (time, volts).
+    Returns the differential at sae for a 1 and a 0, the wrong reads, sae to output (None when an output
+    never switched) and the deck's sensed differential against time (time, volts).
     """
     figures = project_deck(setting, "readpath", "readpath.sp", replace={
         ".param vwl = 0.55": f".param vwl = {level:.6f}",
         "print dv_sae_mv": "set wr_singlescale\nset wr_vecnames\nwrdata readpath.txt sensed\nprint dv_sae_mv"})
-    values = spice.need(figures, ["dv_one", "dv_zero", "t_dout_ns", "read_errors"], "readpath")
+    dv_one, dv_zero, read_one, read_zero, kept_one, kept_zero, supply = spice.need(
+        figures, ["dv_one", "dv_zero", "read_one", "read_zero", "kept_one", "kept_zero", "vdd_end"], "readpath")
+    # the deck's own count, rebuilt here because the deck withholds it when an output never switched
+    wrong = (read_one < supply / 2) + (read_zero > supply / 2) + (kept_one < 0.1) + (kept_zero > -0.1)
     table = read_table(setting.folder / "readpath.txt", ["sensed"])
-    return values + [(table[next(iter(table))], table["sensed"])]
+    return dv_one, dv_zero, figures.get("t_dout_ns"), wrong, (table[next(iter(table))], table["sensed"])

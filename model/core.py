@@ -116,7 +116,7 @@ def characterise(setting):
     rows = []
     for code in codes:
         delay = timers[code] - timers[reference]
-        access_time = clock_sae + delay + 1e-9 * t_out_ns
+        access_time = clock_sae + delay + 1e-9 * t_out_ns if t_out_ns is not None else math.inf
         develop = clock_sae - clock_wl + delay
         flip = equations.flip_probability(margin_mean[code], margin_sigma[code])
         if math.isfinite(develop):
