@@ -130,7 +130,7 @@ def test_garbled_bitline_fails(tmp_path):
 def test_retention_runs_sorted_by_temperature():
     runs = retention_table.read_runs(CASES / "retention")
     assert [run["temp"] for run in runs] == [-40.0, 85.0]
-    assert runs[0]["i_per_bit_pa"] == 100.0 and runs[1]["i_per_bit_pa"] == 443.75886719
+    assert runs[0]["i_per_bit_pa"] == 22.672847266 and runs[1]["i_per_bit_pa"] == 443.75886719
     assert runs[1]["i_vdd_na"] == 14.45372 and runs[1]["i_vret_na"] == 99.14855
     assert runs[0]["process"] == "ff" and runs[0]["vret"] == 0.85 and runs[0]["corner"] == "fast"
 
@@ -149,9 +149,11 @@ def test_garbled_retention_run_fails(tmp_path):
     shutil.copytree(CASES / "retention", copy)
     log = copy / "spec/retention/fast_temp_-40.0/run.log"
     original = log.read_text()
-    for old, new in [("i_vdd_na = 2.0000000000e+00", "i_vdd_na = 4.0000000000e+00"),
-                     ("i_per_bit_pa = 1.0000000000e+02\n", ""),
-                     ("i_vret_na = 2.3600000000e+01", "i_vret_na = 2.36OO000000e+01")]:
+    for old, new in [("i_vdd_na = 5.5860990000e+00", "i_vdd_na = 11.172198000e+00"),
+                     ("i_per_bit_pa = 2.2672847266e+01\n", ""),
+                     ("i_vret_na = 2.1814990000e-01", "i_vret_na = 2.18l4990000e-01"),
+                     ("i_per_bit_pa = 2.2672847266e+01", "i_per_bit_pa = 4.5345694532e+01")]:
+        assert old in original, old
         log.write_text(original.replace(old, new))
         expect_error(retention_table.TableError, retention_table.read_runs, copy)
     log.write_text(original)
