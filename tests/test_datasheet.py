@@ -214,7 +214,8 @@ def test_datasheet_from_the_run(tmp_path):
     for expected in ("signoff run, 2026-12-25", "verdict was OPEN", "**hold_low_node**", "230.2 mV", "worst of 3 samples",
                      "at most 80 mV", "20 to 40 mV", "``hakea:spec:read_access``", "(critpath bench, schematic; tables/window.txt)",
                      "is not yet generated", "typical 5, slow 7", ".. figure:: bitline.png", "VRET 0.85 V",
-                     "   * - VDD\n     - 1.08\n     - 1.2\n     - 1.2\n     - V", "     - 50\n"):
+                     "   * - VDD\n     - 1.08\n     - 1.2\n     - 1.2\n     - V", "     - 50\n",
+                     "   * - -40\n     - 22.7\n     - 0.22\n     - 5.59\n"):
         assert expected in text, expected
     assert "Attempts" not in text
     results = text[text.index("Rows of the specification") : text.index("Stretch rows")]
