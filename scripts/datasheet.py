@@ -432,7 +432,7 @@ def plots_section(doc, report, window, bitlines, retention, corners):
         pictures.append(("bitline.png", f"Bitline differential against time, model and transistors (model bench, "
                          f"{', '.join(bitlines)}; {run}).", None))
     pictures.append(("retention_temperature.png", f"Retention current per bit against temperature "
-                     f"(``tables/retention_temperature.txt``: {retention['comments'][1]}).", None))
+                     f"(``tables/retention_temperature.txt``: {retention['run']}).", None))
     pictures.append(("column_layout.png", "The drawn column periphery, hakea_column: the column slice above the sense "
                      "amplifier (``make picture`` from the layout that ``layout/draw_column.py`` draws).", "180px"))
     missing = [name for name, _, _ in pictures if not (Path(doc) / name).exists()]
@@ -479,7 +479,7 @@ def datasheet(config, report, values, pending, readme, trim, window, bitlines, r
             lines += results_table(chosen)
 
     lines += heading("Retention current against temperature", "~")
-    lines += paragraph(f"From ``tables/retention_temperature.txt``: {retention['comments'][1]}.")
+    lines += paragraph(f"From ``tables/retention_temperature.txt``: {retention['run']}.")
     lines += list_table(["Temperature (C)", "VRET plus VDD a bit (pA)", "VRET (nA)", "VDD (nA)"],
                         [[f"{row['temp_c']:g}", f"{row['i_per_bit_pa']:.1f}", f"{row['i_vret_na']:.2f}", f"{row['i_vdd_na']:.2f}"]
                          for row in retention["rows"]])

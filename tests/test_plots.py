@@ -142,6 +142,7 @@ def test_retention_table_text_reads_back():
     assert [row["temp_c"] for row in table["rows"]] == [-40.0, 85.0]
     assert table["rows"][1]["i_per_bit_pa"] == 443.76
     assert table["comments"][1].startswith("retention bench, fast corner (ff, VDD 1.32 V, VRET 0.85 V)")
+    assert table["run"].endswith("no mismatch, run folder tests/cases/sheet/retention")
 
 
 def test_garbled_retention_run_fails(tmp_path):
