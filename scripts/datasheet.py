@@ -478,7 +478,7 @@ def datasheet(config, report, values, pending, readme, trim, window, bitlines, r
             lines += heading(title, "~")
             lines += results_table(chosen)
 
-    lines += heading("Retention current against temperature", "~")
+    lines += heading("Retention current against temperature", "-")
     lines += paragraph(f"From ``tables/retention_temperature.txt``: {retention['run']}.")
     lines += list_table(["Temperature (C)", "VRET plus VDD a bit (pA)", "VRET (nA)", "VDD (nA)"],
                         [[f"{row['temp_c']:g}", f"{row['i_per_bit_pa']:.1f}", f"{row['i_vret_na']:.2f}", f"{row['i_vdd_na']:.2f}"]
