@@ -1,0 +1,394 @@
+#!/usr/bin/env python3
+"""Draw the datasheet's plots into doc/ from the last signoff run and the committed tables."""
+
+import argparse
+import datetime
+import math
+import re
+import shutil
+import sys
+import tempfile
+import textwrap
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?inf"
+CODES = range(16)
+WIDTH_IN, HEIGHT_IN, DPI = 6.0, 4.0, 100  # 600 x 400 px
+BITLINE_COLUMNS = ["time_ns", "model_mv", "transistor_mv"]
+RETENTION_COLUMNS = ["temp_c", "i_per_bit_pa", "i_vret_na", "i_vdd_na"]
+WINDOW_COLUMNS = ["code", "access_-40_ns", "access_85_ns", "errors", "flips", "rnm_mean_mv", "rnm_sigma_mv",
+                  "sigma/mean", "samples", "fast", "stable"]
+BITS = 256
+
+
+class PlotError(Exception):
+    pass
+
+
+# CONFIGURATION
+def read_config(path):
+    """Corners and [[spec]] rows of a signoff configuration. Rows of an included file (the locked limits) are the
+    specification's, the others the design's own."""
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise PlotError(f"cannot read {path}: {error}")
+    corners, rows = [], []
+    included = data.get("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        inner = read_config(ROOT / name)
+        corners += inner["corners"]
+        rows += [dict(row, origin="specification") for row in inner["rows"]]
+    corners += data.get("corner", [])
+    rows += [dict(row, origin="design") for row in data.get("spec", [])]
+    return {"corners": corners, "rows": rows}
+
+
+def corner_names(config):
+    names = [corner.get("name") for corner in config["corners"]]
+    if not names or not all(names):
+        raise PlotError("the configuration has no named [[corner]] entries")
+    return names
+
+
+def row_limit(config, name, key):
+    for row in config["rows"]:
+        if row.get("name") == name:
+            if key not in row:
+                raise PlotError(f"row {name} has no {key}")
+            return float(row[key])
+    raise PlotError(f"the configuration has no row {name}")
+
+
+def run_date(signoff_folder):
+    """Date of the signoff run: when its report.json was written, which must be readable JSON."""
+    report = Path(signoff_folder) / "report.json"
+    try:
+        text = report.read_text()
+    except OSError as error:
+        raise PlotError(f"no readable report.json in {signoff_folder}: {error}")
+    if not text.lstrip().startswith("{") or '"checks"' not in text:
+        raise PlotError(f"{report} is not a signoff report")
+    stamp = report.stat().st_mtime
+    return datetime.datetime.fromtimestamp(stamp, datetime.timezone.utc).date().isoformat()
+
+
+# WORDLINE LEVELS
+def read_levels(log):
+    """vwl0 to vwl15 in mV from a wlrange run log, each printed once as a measure."""
+    measure = re.compile(rf"^\s*vwl(\d+)\s*=\s*({NUMBER})(?:\s+from=\s*(?:{NUMBER})\s+to=\s*(?:{NUMBER}))?\s*$")
+    check = re.compile(rf"^\s*vwl_code(\d+)_mv\s*=\s*({NUMBER})\s*$")
+    try:
+        text = Path(log).read_text(errors="replace")
+    except OSError as error:
+        raise PlotError(f"cannot read {log}: {error}")
+    levels, printed = {}, {}
+    for line in text.splitlines():
+        for pattern, found in ((measure, levels), (check, printed)):
+            match = pattern.match(line)
+            if match:
+                code = int(match.group(1))
+                if code in found:
+                    raise PlotError(f"{log} prints the level of code {code} twice")
+                found[code] = float(match.group(2))
+    missing = [code for code in CODES if code not in levels]
+    if missing or len(levels) != len(CODES):
+        raise PlotError(f"{log} lacks the level of code {', '.join(map(str, missing)) or 'above 15'}")
+    for code, millivolts in printed.items():
+        # the deck prints each level again in mV; a disagreement means a garbled log
+        if code not in levels or not math.isclose(millivolts, 1000 * levels[code], rel_tol=1e-4, abs_tol=1e-3):
+            raise PlotError(f"{log}: vwl_code{code}_mv = {millivolts} does not match vwl{code}")
+    values = [1000 * levels[code] for code in CODES]
+    if not all(math.isfinite(value) for value in values):
+        raise PlotError(f"{log} has a level that is not a number")
+    return values
+
+
+def read_wlrange(spec_folder, corners):
+    folder = Path(spec_folder) / "wlrange"
+    return {corner: read_levels(folder / corner / "run.log") for corner in corners}
+
+
+# READ WINDOW
+def read_window(path, corners):
+    """Per corner: the code table of tables/window.txt and the chosen code."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise PlotError(f"cannot read {path}: {error}")
+    if not lines or not lines[0].startswith("# generated by scripts/window_map.py"):
+        raise PlotError(f"{path} does not start with the line of its generator")
+    match = re.match(r"# generated by (\S+) \(([^)]*)\)", lines[0])
+    window = {"generator": match.group(1) if match else "", "command": match.group(2) if match else "", "corners": {}}
+    corner = None
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split()
+        if not words or line.startswith("#"):
+            continue
+        if words[0] == "corner":
+            corner = words[1]
+            window["corners"][corner] = {"codes": [], "cold": [], "hot": [], "mean": [], "sigma": [], "chosen": None}
+        elif corner is None:
+            raise PlotError(f"{path}:{number}: a line before the first corner")
+        elif words[0] == "code":
+            if words != WINDOW_COLUMNS:
+                raise PlotError(f"{path}:{number}: unexpected columns {' '.join(words)}")
+        elif re.fullmatch(r"\d+", words[0]):
+            entry = window["corners"][corner]
+            if len(words) != len(WINDOW_COLUMNS):
+                raise PlotError(f"{path}:{number}: {len(words)} fields, {len(WINDOW_COLUMNS)} expected")
+            try:
+                code, cold, hot, mean, sigma = int(words[0]), *(float(words[index]) for index in (1, 2, 5, 6))
+            except ValueError:
+                raise PlotError(f"{path}:{number}: cannot read {line.strip()}")
+            if math.isnan(cold) or math.isnan(hot) or not math.isfinite(mean) or not math.isfinite(sigma) or sigma < 0:
+                raise PlotError(f"{path}:{number}: a margin or access that is not a number")
+            entry["codes"].append(code)
+            entry["cold"].append(cold)
+            entry["hot"].append(hot)
+            entry["mean"].append(mean)
+            entry["sigma"].append(sigma)
+        elif line.startswith("lowest fast code"):
+            chosen = re.search(r"chosen code (\d+)", line)
+            if not chosen:
+                raise PlotError(f"{path}:{number}: no chosen code in {line.strip()}")
+            window["corners"][corner]["chosen"] = int(chosen.group(1))
+        elif not line.startswith("at the chosen code"):
+            raise PlotError(f"{path}:{number}: cannot read {line.strip()}")
+    for name in corners:
+        entry = window["corners"].get(name)
+        if entry is None:
+            raise PlotError(f"{path} has no corner {name}")
+        if entry["codes"] != list(CODES):
+            raise PlotError(f"{path}: corner {name} does not list codes 0 to 15 in order")
+        if entry["chosen"] not in CODES:
+            raise PlotError(f"{path}: corner {name} has no chosen code")
+    return window
+
+
+# BITLINE
+def read_bitline(path):
+    """Columns of a bitline.csv, or None when the model bench has not written one."""
+    path = Path(path)
+    if not path.exists():
+        return None
+    try:
+        lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise PlotError(f"cannot read {path}: {error}")
+    if not lines or [word.strip() for word in lines[0].split(",")] != BITLINE_COLUMNS:
+        raise PlotError(f"{path}: the header must be {','.join(BITLINE_COLUMNS)}")
+    columns = {name: [] for name in BITLINE_COLUMNS}
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split(",")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise PlotError(f"{path}:{number}: cannot read {line}")
+        if len(values) != len(BITLINE_COLUMNS) or not all(math.isfinite(value) for value in values):
+            raise PlotError(f"{path}:{number}: cannot read {line}")
+        for name, value in zip(BITLINE_COLUMNS, values):
+            columns[name].append(value)
+    times = columns["time_ns"]
+    if len(times) < 2:
+        raise PlotError(f"{path} has fewer than two points")
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise PlotError(f"{path}: time does not rise from line to line")
+    return columns
+
+
+def read_bitlines(spec_folder, corners):
+    found = {}
+    for corner in corners:
+        columns = read_bitline(Path(spec_folder) / "model" / corner / "bitline.csv")
+        if columns is not None:
+            found[corner] = columns
+    return found
+
+
+# RETENTION AGAINST TEMPERATURE
+def read_retention_table(path):
+    """Header comments and rows of tables/retention_temperature.txt."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise PlotError(f"cannot read {path}: {error}")
+    comments = [line[1:].strip() for line in lines if line.startswith("#")]
+    body = [line.split() for line in lines if line.strip() and not line.startswith("#")]
+    if not comments or not comments[0].startswith("generated by"):
+        raise PlotError(f"{path} does not start with the line of its generator")
+    if not body or body[0] != RETENTION_COLUMNS:
+        raise PlotError(f"{path}: the columns must be {' '.join(RETENTION_COLUMNS)}")
+    rows = []
+    for words in body[1:]:
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise PlotError(f"{path}: cannot read {' '.join(words)}")
+        if len(values) != len(RETENTION_COLUMNS) or not all(math.isfinite(value) for value in values):
+            raise PlotError(f"{path}: cannot read {' '.join(words)}")
+        rows.append(dict(zip(RETENTION_COLUMNS, values)))
+    if len(rows) < 2:
+        raise PlotError(f"{path} has fewer than two temperatures")
+    temperatures = [row["temp_c"] for row in rows]
+    if temperatures != sorted(set(temperatures)):
+        raise PlotError(f"{path}: temperatures must rise and appear once")
+    source = re.search(r"generated by \S+ from ([^\s;]+)", comments[0])
+    if len(comments) < 2 or not source:
+        raise PlotError(f"{path} names no run folder and no run in its first two lines")
+    return {"comments": comments, "rows": rows, "run": f"{comments[1]}, run folder {source.group(1)}"}
+
+
+# DRAWING
+def figure(rows=1, columns=1):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as pyplot
+
+    pyplot.rcParams.update({"font.size": 8, "axes.titlesize": 9, "legend.fontsize": 7, "lines.linewidth": 1.2})
+    canvas, axes = pyplot.subplots(rows, columns, figsize=(WIDTH_IN, HEIGHT_IN), dpi=DPI)
+    return canvas, axes
+
+
+def save(canvas, path, source):
+    import io
+
+    import matplotlib.pyplot as pyplot
+    from PIL import Image
+
+    source = textwrap.wrap(source, 130)
+    canvas.text(0.01, 0.01, "\n".join(source), fontsize=6, color="0.35", ha="left", va="bottom")
+    canvas.tight_layout(rect=(0, 0.02 + 0.025 * len(source), 1, 1))
+    buffer = io.BytesIO()
+    canvas.savefig(buffer, format="png", dpi=DPI)
+    pyplot.close(canvas)
+    # a 64-colour palette keeps each picture near a third of its full-colour size
+    Image.open(buffer).convert("RGB").quantize(colors=64).save(path, format="PNG", optimize=True)
+
+
+def draw_levels(levels, path, source):
+    canvas, axes = figure()
+    for corner, values in levels.items():
+        axes.plot(list(CODES), values, marker="o", markersize=3, label=corner)
+    axes.set_xlabel("TRIM code")
+    axes.set_ylabel("wordline level VWL (mV)")
+    axes.set_title("Underdrive level against code")
+    axes.set_xticks(list(CODES))
+    axes.grid(alpha=0.3)
+    axes.legend(title="corner")
+    save(canvas, path, source)
+
+
+def draw_window(corner, entry, access_limit, margin_ratio, path, source):
+    canvas, (left, right) = figure(1, 2)
+    codes = entry["codes"]
+    for key, label in (("cold", "-40 C"), ("hot", "85 C")):
+        shown = [(code, value) for code, value in zip(codes, entry[key]) if math.isfinite(value)]
+        left.plot([code for code, _ in shown], [value for _, value in shown], marker="o", markersize=3, label=label)
+    left.axhline(access_limit, color="red", linestyle="--", label=f"{access_limit:g} ns limit")
+    left.set_xlabel("TRIM code")
+    left.set_ylabel("read access (ns)")
+    left.set_title(f"{corner}: access (codes that read in the cycle)")
+    right.plot(codes, entry["mean"], marker="o", markersize=3, label="mean")
+    right.plot(codes, entry["sigma"], marker="s", markersize=3, label="sigma")
+    right.plot(codes, [sigma / margin_ratio for sigma in entry["sigma"]], linestyle="--", color="red",
+               label=f"{1 / margin_ratio:g} x sigma")
+    right.set_xlabel("TRIM code")
+    right.set_ylabel("read noise margin (mV)")
+    right.set_title(f"{corner}: read margin")
+    for axes in (left, right):
+        axes.set_xticks(list(CODES)[::3])
+        axes.set_xlim(min(CODES) - 0.5, max(CODES) + 0.5)
+        axes.axvline(entry["chosen"], color="0.5", linestyle=":", label=f"chosen code {entry['chosen']}")
+        axes.grid(alpha=0.3)
+        axes.legend()
+    save(canvas, path, source)
+
+
+def draw_bitline(bitlines, path, source):
+    canvas, axes = figure()
+    for index, (corner, columns) in enumerate(bitlines.items()):
+        colour = f"C{index}"
+        axes.plot(columns["time_ns"], columns["transistor_mv"], color=colour, label=f"{corner}, transistors")
+        axes.plot(columns["time_ns"], columns["model_mv"], color=colour, linestyle="--", label=f"{corner}, model")
+    axes.set_xlabel("time (ns)")
+    axes.set_ylabel("bitline differential (mV)")
+    axes.set_title("Bitline differential, model against transistors")
+    axes.grid(alpha=0.3)
+    axes.legend()
+    save(canvas, path, source)
+
+
+def draw_retention(table, limit, stretch, path, source):
+    canvas, axes = figure()
+    rows = table["rows"]
+    temperatures = [row["temp_c"] for row in rows]
+    axes.semilogy(temperatures, [row["i_per_bit_pa"] for row in rows], marker="o", label="VRET plus VDD")
+    axes.semilogy(temperatures, [1000 * row["i_vret_na"] / BITS for row in rows], marker="s", linestyle="--", label="VRET")
+    axes.semilogy(temperatures, [1000 * row["i_vdd_na"] / BITS for row in rows], marker="^", linestyle="--", label="VDD")
+    axes.axhline(limit, color="red", linestyle="--", label=f"{limit:g} pA limit")
+    axes.axhline(stretch, color="orange", linestyle=":", label=f"{stretch:g} pA stretch")
+    axes.set_xlabel("temperature (C)")
+    axes.set_ylabel("retention current per bit (pA)")
+    axes.set_title("Retention current against temperature")
+    axes.grid(alpha=0.3, which="both")
+    axes.legend()
+    save(canvas, path, source)
+
+
+# MAIN
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--config", default=str(ROOT / "signoff/hakea.toml"))
+    parser.add_argument("--signoff", default=str(ROOT / "build/signoff/hakea"), help="folder of the last signoff run")
+    parser.add_argument("--window", default=str(ROOT / "tables/window.txt"))
+    parser.add_argument("--retention", default=str(ROOT / "tables/retention_temperature.txt"))
+    parser.add_argument("--out", default=str(ROOT / "doc"))
+    args = parser.parse_args(argv)
+
+    spec = Path(args.signoff) / "spec"
+    try:
+        config = read_config(args.config)
+        corners = corner_names(config)
+        date = run_date(args.signoff)
+        levels = read_wlrange(spec, corners)
+        window = read_window(args.window, corners)
+        bitlines = read_bitlines(spec, corners)
+        retention = read_retention_table(args.retention)
+        access_limit = row_limit(config, "read_access", "max")
+        margin_ratio = row_limit(config, "read_margin", "max")
+        leakage_limit = row_limit(config, "retention_leakage", "max")
+        leakage_stretch = row_limit(config, "retention_leakage_stretch", "max")
+    except PlotError as error:
+        print(f"plots.py: {error}", file=sys.stderr)
+        return 1
+
+    out = Path(args.out)
+    if not out.is_dir():
+        print(f"plots.py: no folder {out}", file=sys.stderr)
+        return 1
+    run = f"signoff run, {date}"
+    with tempfile.TemporaryDirectory() as scratch:
+        drawn = Path(scratch)
+        draw_levels(levels, drawn / "wordline_level.png", f"wlrange bench, schematic, {', '.join(corners)}; {run}")
+        for corner in corners:
+            draw_window(corner, window["corners"][corner], access_limit, margin_ratio, drawn / f"read_window_{corner}.png",
+                        f"make window ({window['command']}), tables/window.txt: critpath and window_margin benches, schematic")
+        if bitlines:
+            draw_bitline(bitlines, drawn / "bitline.png", f"model bench, {', '.join(bitlines)}; {run}")
+        else:
+            print("plots.py: no bitline.csv from the model bench in the last signoff run, so doc/bitline.png is not drawn")
+        draw_retention(retention, leakage_limit, leakage_stretch, drawn / "retention_temperature.png",
+                       f"tables/retention_temperature.txt: {retention['run']}")
+        for picture in sorted(drawn.iterdir()):
+            shutil.move(str(picture), out / picture.name)
+            print(f"wrote {out / picture.name}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
