@@ -13,7 +13,8 @@ export TMPDIR ?= /tmp
 
 TRIM_CORNERS := trim_tt,trim_ss,trim_ff,trim_sf,trim_fs
 
-.PHONY: all tables rtl netlists layout picture typ corners mc window crossings model trim check clean
+.PHONY: all tables rtl netlists layout picture typ corners mc window crossings model trim retention_temperature plots \
+        datasheet check clean
 
 all: netlists rtl $(LAYOUT)
 
@@ -79,11 +80,27 @@ trim: all
 	python3 -m model trim build/trim
 	signoff sim signoff/extra/trim.toml critpath --corner trim_tt,trim_ss,trim_ff --out build/trim-confirm -j 3
 
+# Outside CI: the macro's retention current at the fast corner at -40, 27 and 85 C, about 30 minutes a run
+retention_temperature: all
+	signoff sim $(CONFIG) retention --corner fast --at temp=-40,27,85 --out build/sim-ret-temp -j 2
+	python3 scripts/retention_table.py build/sim-ret-temp tables/retention_temperature.txt
+
+# DATASHEET
+# Both read the last signoff run in build/signoff/hakea, so they follow make check.
+plots:
+	python3 -m pip install --quiet --disable-pip-version-check matplotlib==3.11.2
+	python3 scripts/plots.py
+
+datasheet: plots
+	python3 scripts/datasheet.py
+
 check: all
 	python3 tests/test_model.py
 	python3 tests/test_rnm.py
 	python3 tests/test_kit_rules.py
 	python3 tests/test_window.py
+	python3 tests/test_plots.py
+	python3 tests/test_datasheet.py
 	python3 scripts/kit_rules.py $(LAYOUT)
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 

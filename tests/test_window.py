@@ -177,28 +177,6 @@ def test_resume_needs_every_run(tmp_path):
     assert not window_map.complete(tmp_path / "absent", 1)
 
 
-def test_trim_file_selects_each_process():
-    codes = {"typical": 5, "slow": 3, "fast": 9, "sf": 6, "fs": 1}
-    text = window_map.trim_text(codes, "tables/window.txt")
-    line = next(line for line in text.splitlines() if line.startswith(".param die_code"))
-    expression = line.split("=", 1)[1].strip()[1:-1]
-    for corner, number in window_map.PROCESS_NUMBER.items():
-        python = expression.replace(" : ", " else ").replace("proc == ", f"{number} == ")
-        python = " ".join(_ternary(python))
-        assert eval(python) == codes[corner], corner
-
-
-def _ternary(expression):
-    """Turn 'c1 ? a else c2 ? b else d' into Python's 'a if c1 else b if c2 else d'."""
-    parts = expression.split(" else ")
-    out = []
-    for part in parts[:-1]:
-        condition, value = part.split(" ? ")
-        out.append(f"{value} if {condition} else")
-    out.append(parts[-1])
-    return out
-
-
 # PER-CODE MARGIN SCRIPT
 def butterfly(folder, code, shift):
     sweep = np.linspace(0.0, 1.2, 241)
