@@ -921,3 +921,28 @@ read. It then runs the critical-path deck at the chosen codes at trim_tt, trim_s
 
 These replace the codes that the read-window map chose on transistors (5, 7, 5, 8, 3). The confirmation at
 ss reads in 5.07 ns where the model put code 7 at 4.77 ns.
+
+The trim window bench (``trim``, ``python3 -m model window``) takes the die's code from ``benches/trim_code.inc``
+at each of the row's 40 combinations of corner, temperature end, VDD end and VRET end. A code passes on
+transistors when the critical-path deck reads both words within 5 ns with no error and no flip, and when the
+nominal cell keeps a positive static read margin at that code's generator level with its row at VDD (the
+critical-path reads flip no cell at any code, tables/window.txt, so the static margin is the stricter test).
+The bench tests the die's code and walks outward until a code fails, and prints how many codes separate the die's
+code from the nearer edge, negative where the die's code lies outside the window.
+
+- **Trim window at low VDD.** At 1.08 V the window moves up by two to four codes from 27 C and 1.2 V, and at the
+  slow corner it is empty at both temperature ends: at -40 C code 9 is the lowest that reads and code 8 the
+  highest that keeps the margin, and at 85 C code 12 is the lowest that reads. No single code of a slow die can
+  pass there, for the same reason that read access misses at slow. Runs of the bench: codes 6, 7, 5, 8, 4
+  (the first model): 18 of 40 below 0, worst -5 at slow, 85 C, 1.08 V (build/sim-trim, 52 CPU-minutes for the
+  40 runs, 115 critical-path runs); the slow die's code raised from 7 to 9 in a copy: slow's eight
+  combinations from -3 to 1, six below 0 (build/att3 in the copy); the final codes are in the CI run.
+- **Trim window cost.** Each combination needs at least two critical-path runs of about 27 s (the die's code and
+  its lower neighbour), and up to six where the window lies above the die's code, so the 40 combinations take
+  about 50 CPU-minutes against an aim of 20. A shorter critical-path deck would be the lever; it was not tried.
+
+The second circuit fault, ``tests/faults/tap_string_foot_on_tap8.patch``, joins the generator's foot resistor to
+tap8 instead of tap0, so codes 0 to 8 share one level. It is caught by wlgen_step (12.7 to 17.9 mV against at
+least 20 mV at the five corners, wlrange in a patched copy) and by model_bitline: in a patched copy the model's
+levels of codes 0 to 8 all read 362.7 mV at typical, its midway code moved from 6 to 12, and the die's code 6 read
+3.6 mV in the model against 2.9 and 1.9 mV on transistors with one wrong read (83 % at typical, 36 % at slow).

@@ -38,7 +38,8 @@ part does not exist yet, and the case stands in ``signoff/pending``.
      - fatal at fs
      - LV PMOS follower with its n-well on its source, working in weak to moderate inversion.
      - wlrange bench (floor and top at the corner run) and wlgen_step; the follower is now 64 um at 4.5 uA, floor
-       416 mV at fs and -40 C; the read-window map (make window); trim_window not yet run
+       416 mV at fs and -40 C; the read-window map (make window); trim_window (trim bench, 40 combinations,
+       still open at slow and at 1.08 V)
    * - O4
      - With SAE timed to the nominal cell, a -3 sigma cell gives about 14 mV at SAE against 8 mV of sense offset.
      - serious

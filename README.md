@@ -37,8 +37,9 @@ only a few thick-oxide gates on VDD stay powered.
 Figures are from the runs named in the last column, all under `signoff sim` on this machine with one ngspice thread a
 run, or, where the row says so, the clean-clone run of `.ci/run`. "Schematic" means the blocks' schematics with
 junction areas and estimated wire loads; the column slice and the sense amplifier are their extracted layouts
-(capacitance only) wherever the macro is simulated. The die's code per process is the one that `make window` chose on
-transistors (typical 5, slow 7, fast 5, sf 8, fs 3, `tables/window.txt`) until the model's trim replaces it. The
+(capacitance only) wherever the macro is simulated. The die's code per process is the one that `make trim` picks on
+the model at 27 C, 1.2 V and VRET 0.8 V (typical 6, slow 7, fast 6, sf 8, fs 4, `benches/trim_code.inc`,
+`tables/trim.csv`); `doc/datasheet.rst` holds every row at every corner from the last signoff run. The
 specification's limits are in `signoff/hakea.limits.toml`, and every row still open is in `signoff/pending` with its
 reason and attempts.
 
@@ -83,7 +84,12 @@ with undefined logic outputs.
 | `make mc SEEDS=200` | read margin and hold with mismatch at the five corners |
 | `make layout` | draws the column periphery with gdstk, checks LU.b and the wide-metal spacing on it, and runs DRC, LVS and extraction (`signoff run signoff/hakea_column.toml`) |
 | `make picture` | the PNG of the drawn column periphery in `doc/` (needs `$PYTHON_EXE` with KLayout) |
-| `make window` | outside CI: the read window of every code at the five corners on the critical-path deck; writes `tables/window.txt` and `benches/trim_code.inc` |
+| `make model` | the read-path model (`python3 -m model`) at the five corners, with its block benches |
+| `make trim` | the production trim on the model at 27 C, 1.2 V and VRET 0.8 V for each process; writes `benches/trim_code.inc` and `tables/trim.csv`, then runs the critical-path deck at the chosen codes at tt, ss and ff (CI runs it and fails if the committed codes differ) |
+| `make plots` | the datasheet's PNGs in `doc/`, from the last signoff run and `tables/` |
+| `make datasheet` | `doc/datasheet.rst` from the last signoff run (after `make check`); runs `make plots` first |
+| `make retention_temperature` | outside CI: retention current at fast at -40, 27 and 85 C, about 30 minutes a run; writes `tables/retention_temperature.txt` |
+| `make window` | outside CI: the read window of every code at the five corners on the critical-path deck; writes `tables/window.txt` |
 | `make crossings` | outside CI: the block benches at the crossings of the specification's ranges (`signoff/extra/`) |
 | `make tables` | device tables in `tables/` |
 
@@ -98,7 +104,8 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. Open items 
 | Yosys with read_slang | maps `hakea_ctrl` to the kit's standard cells |
 | Icarus Verilog | logic testbenches, on the RTL and on the mapped netlist with the kit's cell models |
 | Magic, netgen and KLayout | extraction, LVS and DRC inside signoff |
-| Python 3 with NumPy and gdstk 1.0.3 | layout drawing, netlist and deck generators, device tables, the read-window map, read-margin post-processing |
+| Python 3 with NumPy, gdstk 1.0.3 and matplotlib 3.11.2 | the read-path model and trim, layout drawing, netlist and deck generators, device tables, the read-window map, read-margin post-processing, the datasheet and its plots |
+| OpenROAD-flow-scripts (`$FLOW_HOME`, platform ihp-sg13g2) | places, builds the clock tree and routes `hakea_ctrl` (`scripts/flow.sh`), and times it at the slow and fast Liberty corners |
 | GNU make | the targets above |
 
 The IHP SG13G2 kit is expected under `$PDK_ROOT/ihp-sg13g2`.
