@@ -1,0 +1,137 @@
+hakea sleep_withdrawn: SLEEP withdrawn at the clock edge at which the sequencer raises GATE, then reads
+.include ../cells/hakea.spice
+.include trim_code.inc
+.include macro.inc
+.option method=gear klu trtol=2
+
+* Cycles 10 and 11 write 0x5a to word 5 and 0xa5 to word 10. SLEEP rises half a period before edge 13.
+* The synchronizer passes it at edge 14, and the sequencer drops READY at edge 15, clamps and disables
+* the generator at edge 16 and raises GATE at edge 17. SLEEP falls skew after edge 17, and a read is
+* requested in every cycle from edge 17: word 5 at even edges, word 10 at odd ones.
+.param period=20n edge=0.1n first=10 sleep_edge=13 gate_edge=17 skew=0
+.csparam period={period}
+.csparam gate_edge={gate_edge}
+.csparam skew={skew}
+.csparam supply={vdd}
+
+* CLOCK
+vclk clk_source 0 pulse(0 {vdd} 0 {edge} {edge} {period/2-edge} {period})
+rclk clk_source clk 200
+
+* ACCESSES
+vword_a word_a 0 pulse(0 {vdd} {(first-0.5)*period} {edge} {edge} {period-edge} {2*period})
+vword_b word_b 0 pulse(0 {vdd} {(first+0.5)*period} {edge} {edge} {period-edge} {2*period})
+vcen cen_source 0 pwl(0 0 {(first-0.5)*period} 0 {(first-0.5)*period+edge} {vdd}
++ {(first+1.5)*period} {vdd} {(first+1.5)*period+edge} 0
++ {(gate_edge-0.5)*period} 0 {(gate_edge-0.5)*period+edge} {vdd})
+vwen wen_source 0 pwl(0 0 {(first-0.5)*period} 0 {(first-0.5)*period+edge} {vdd}
++ {(first+1.5)*period} {vdd} {(first+1.5)*period+edge} 0)
+vsleep sleep_source 0 pwl(0 0 {(sleep_edge-0.5)*period} 0 {(sleep_edge-0.5)*period+edge} {vdd}
++ {gate_edge*period+skew} {vdd} {gate_edge*period+skew+edge} 0)
+rcen cen_source cen 200
+rwen wen_source wen 200
+rsleep sleep_source sleep 200
+vaddr4 addr4_source 0 0
+raddr0 word_a addr0 200
+raddr1 word_b addr1 200
+raddr2 word_a addr2 200
+raddr3 word_b addr3 200
+raddr4 addr4_source addr4 200
+rdin0 word_b din0 200
+rdin1 word_a din1 200
+rdin2 word_b din2 200
+rdin3 word_a din3 200
+rdin4 word_a din4 200
+rdin5 word_b din5 200
+rdin6 word_a din6 200
+rdin7 word_b din7 200
+
+.control
+save ready sleep dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 xmacro.gate xmacro.vddp xmacro.porb
++ xmacro.xcore.ret
+tran 200p 720n 0 200p uic
+let threshold = 0.5*supply
+let unmeasured = 0
+let gate_clock = gate_edge*period
+
+* RACE AT THE RETENTION LATCH
+* Both crossings are taken from one period before the edge, so that GATE's rise and SLEEP's fall are
+* found even when SLEEP leads.
+let from = gate_clock - period
+let gate_rise = -1
+let sleep_fall = -1
+meas tran gate_rise when v(xmacro.gate)=$&threshold rise=1 from=$&from
+meas tran sleep_fall when v(sleep)=$&threshold fall=1 from=$&from
+if gate_rise < 0 | sleep_fall < 0
+  let unmeasured = unmeasured + 1
+end
+let ret_max_v = -1
+let vddp_min_v = -1
+meas tran ret_max_v max v(xmacro.xcore.ret) from=$&from to=720n
+meas tran vddp_min_v min v(xmacro.vddp) from=$&from to=720n
+if ret_max_v < -0.5 | vddp_min_v < -0.5
+  let unmeasured = unmeasured + 1
+end
+
+* READY
+let ready_rise = -1
+meas tran ready_rise when v(ready)=$&threshold rise=1 from=$&sleep_fall
+let ready_ok = 0
+if ready_rise > 0
+  let ready_ok = 1
+end
+
+* READS
+* A read counts where READY is high just before its edge, and is sampled 0.9 of a period after it.
+compose expected_a values 0 1 0 1 1 0 1 0
+let bit_errors = 0
+let reads_checked = 0
+let cycle = gate_edge
+while cycle < 36
+  let before = cycle*period - 1n
+  let level = -1
+  meas tran level find v(ready) at=$&before
+  if level < -0.5
+    let unmeasured = unmeasured + 1
+  end
+  if level > threshold
+    let reads_checked = reads_checked + 1
+    let moment = (cycle + 0.9)*period
+    let bit = 0
+    foreach pin dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7
+      let want = abs(expected_a[bit] - (cycle % 2))
+      let sample = -1
+      meas tran sample find v($pin) at=$&moment
+      if sample < -0.5
+        let unmeasured = unmeasured + 1
+      else
+        if abs((sample > threshold) - want) > 0.5
+          let bit_errors = bit_errors + 1
+        end
+      end
+      let bit = bit + 1
+    end
+  end
+  let cycle = cycle + 1
+end
+
+if unmeasured > 0.5
+  echo some measures failed and the figures are withheld
+  print unmeasured
+else
+  let t_gate_ns = 1e9*(gate_rise - gate_clock)
+  let sleep_after_gate_ns = 1e9*(sleep_fall - gate_rise)
+  print t_gate_ns
+  print sleep_after_gate_ns
+  print ret_max_v
+  print vddp_min_v
+  print ready_ok
+  if ready_ok > 0.5
+    let t_ready_ns = 1e9*(ready_rise - sleep_fall)
+    print t_ready_ns
+  end
+  print reads_checked
+  print bit_errors
+end
+.endc
+.end
