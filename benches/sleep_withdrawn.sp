@@ -8,7 +8,11 @@ hakea sleep_withdrawn: SLEEP withdrawn at the clock edge at which the sequencer 
 * The synchronizer passes it at edge 14, and the sequencer drops READY at edge 15, clamps and disables
 * the generator at edge 16 and raises GATE at edge 17. SLEEP falls skew after edge 17, and a read is
 * requested in every cycle from edge 17: word 5 at even edges, word 10 at odd ones.
-.param period=20n edge=0.1n first=10 sleep_edge=13 gate_edge=17 skew=0
+.param period=20n edge=0.1n first=10 sleep_edge=13 gate_edge=17
+* GATE crosses half of VDD 0.25 ns after the clock edge at typical and 0.35 ns at the slow corner. With
+* these skews SLEEP crosses it at the pin 4 ps and about 0 ps after GATE. The other corners take the
+* typical skew.
+.param skew={proc == 1 ? 0.3n : 0.2n}
 .csparam period={period}
 .csparam gate_edge={gate_edge}
 .csparam skew={skew}
