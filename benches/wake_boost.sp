@@ -109,8 +109,8 @@ rvddp vddp 0 24k
 * WINDOWED SIGNALS
 * locked is 1 from the fall of SLEEP until PORB releases the logic.
 blocked locked 0 v=(time > 100n && v(porb) < {vdd/2}) ? 1 : 0
-bvcell_locked vcell_locked 0 v=v(locked) > 0.5 ? max(v(vcell1), v(vcell2)) - {vret} : 0
-bvret_locked vret_locked 0 v=v(locked) > 0.5 ? v(vret) - {vret} : 0
+bvcell_locked vcell_locked 0 v=v(locked) > 0.5 ? max(v(vcell1), v(vcell2)) - v(vret) : 0
+bvret_locked vret_locked 0 v=v(locked) > 0.5 ? v(vret) : 0
 breverse_locked reverse_locked 0 v=v(locked) > 0.5 ? -i(vmret) : -1
 * Current that leaves the block into VRET, which a regulator that only sources cannot take.
 breverse_charge reverse_charge 0 v=v(locked) > 0.5 ? max(0, -i(vmret)) : 0
@@ -129,8 +129,11 @@ bpdd_locked pdd_locked 0 v=v(locked) > 0.5 ? min(v(xsup.xrow1.pdd), v(xsup.xrow2
 * ROW SWITCHES BEFORE PORB
 .meas tran vcell_max max v(vcell_locked) from=100n to=300n
 .meas tran vcell_rise_mv param='1000*vcell_max'
+* The start from .ic leaves VRET about 1 mV above its setting, which only the bleeder can take down,
+* so the rise is taken from VRET's level as SLEEP falls.
+.meas tran vret_start find v(vret) at=100n
 .meas tran vret_max max v(vret_locked) from=100n to=300n
-.meas tran vret_rise_mv param='1000*vret_max'
+.meas tran vret_rise_mv param='1000*(vret_max - vret_start)'
 .meas tran reverse_max max v(reverse_locked) from=100n to=300n
 .meas tran vret_reverse_ua param='1e6*reverse_max'
 .meas tran pdd_min_v min v(pdd_locked) from=100n to=300n

@@ -666,3 +666,113 @@ critical-path deck (``make window``, ``tables/window.txt``). Figures below are s
   whole read path (readpath_mismatch, slow, code 7: differential at sae 62.8 and 61.2 mV mean, 17.7 mV
   worst). The butterfly holds both bitlines at ground and the row boosted for good, which a read of a few
   ns does not reach.
+
+Mode changes
+------------
+
+The mode changes of the design review (L3, L4, W4 and W5) have their own decks. The three whole-macro decks
+(``benches/clock_stopped.sp``, ``sleep_withdrawn.sp`` and ``vret_alternating.sp``) use the supply model of
+``benches/macro.inc``, the options and 200 ps step of the wakeup deck, and the same two words (0x5a in word 5,
+0xa5 in word 10). They sit in ``signoff/extra/modes.toml`` and run outside CI (``make modes``), because each takes
+16 to 30 minutes on one thread. The supply-block deck (``benches/wake_boost.sp``) takes about 25 s a corner and is
+part of ``signoff/hakea.toml``. A read counts in the whole-macro decks only where READY is high just before its
+clock edge, and every such read is checked. Figures are schematic, with the two drawn leaves extracted in the
+whole-macro runs. Run times are wall-clock times of ``signoff sim`` with one ngspice thread, beside two or three
+other runs on the same machine.
+
+*CLK stopped after SLEEP (L3).* SLEEP rises before edge 13, CLK falls after edge 13 and stays low for 310 ns,
+then runs again from edge 29, and SLEEP falls before edge 41. While CLK was stopped the SLEEP synchronizer had
+taken only its first stage, so the macro stayed in its idle state with READY high, vddp at 1.199 V and RET at
+27 uV. Three edges after CLK returned, GATE set RET (62.8 ns after the restart edge) and PORB fell 131.3 ns after
+it, with vddp down to 1.2 mV. The wake-up raised READY 111.2 ns after SLEEP fell, and the 7 reads that followed
+had no wrong bit (clock_stopped, typical, build/modes/clock_stopped-typical, 19.0 minutes). The periphery
+therefore stays powered until CLK returns, as the pin table allows, and the data are kept.
+
+*SLEEP withdrawn at the edge that raises GATE (L4).* From the logic, SLEEP rising before edge 13 passes the
+synchronizer at edge 14, READY falls at edge 15, the generator is disabled at edge 16 and GATE rises at edge 17.
+The first run put the fall of SLEEP on edge 17 and found GATE 0.25 ns after the edge at typical and 0.35 ns at
+slow. The deck now withdraws SLEEP so that it crosses half of VDD at the pin with GATE (skew 0.2 ns at typical,
+0.3 ns at slow), and later skews were run with ``--at skew=``. The set-dominant RET latch needs GATE and SLEEP
+high together for longer than these overlaps, so RET never set up to 1.7 ns after GATE, the sequencer went from
+its gated state through the five-cycle rearm count, and READY rose about 161 ns after SLEEP fell. With SLEEP
+withdrawn one cycle after GATE, RET set and cleared again, vddp fell only to 1.113 V, PORB stayed high, and the
+sequencer took the same rearm path.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, skew
+     - SLEEP after GATE (ns)
+     - Highest RET (V)
+     - READY after SLEEP (ns)
+     - Reads, wrong bits
+     - Run (build/modes/), minutes
+   * - typical, 0
+     - -0.197
+     - 0.015
+     - 161.2
+     - 10, 0
+     - sleep_withdrawn-typical, 17.1
+   * - typical, 0.2 ns
+     - 0.004
+     - 0.015
+     - 161.0
+     - 10, 0
+     - sleep_withdrawn-typical-aligned, 17.1
+   * - typical, 1.5 ns
+     - 1.303
+     - 0.335
+     - 159.7
+     - 10, 0
+     - sleep_withdrawn-typical-late, 16.9
+   * - typical, 20 ns
+     - 19.80
+     - 1.231
+     - 161.2
+     - 9, 0
+     - sleep_withdrawn-typical-20ns, 15.8
+   * - slow, 0.3 ns
+     - -0.002
+     - 0.011
+     - 161.8
+     - 10, 0
+     - sleep_withdrawn-slow, 16.2
+   * - slow, 0.45 ns
+     - 0.148
+     - 0.011
+     - 161.7
+     - 10, 0
+     - sleep_withdrawn-slow-aligned, 16.9
+   * - slow, 2 ns
+     - 1.698
+     - 0.179
+     - 160.1
+     - 10, 0
+     - sleep_withdrawn-slow-late, 16.8
+
+*Alternating reads from a VRET that only sources (W4).* At the fast corner the deck reads the two words in turn
+for 24 cycles, writes them six times with the opposite data each time (every write flips eight cells at VRET),
+and reads them back. Over the last twenty reads the net current into the VRET pin was +1.31 uA, and over the
+writes +2.22 uA, so the macro stayed a load and the regulator kept sourcing. VRET stayed between 0.84999 and
+0.85027 V, 0.27 mV above its setting at most, and it was at 0.85009 V both at the first and at the last
+of the twenty reads. No bit
+of the 28 reads was wrong (vret_alternating, fast, build/modes/vret_alternating-fast, 30.4 minutes). The review
+took a 2 uA bleeder against 45 fC a boost. At ff, 85 C and 1.32 V the bleeder carries 3.14 uA (supply, fast, build/modes/supply-fast),
+so about 1.8 uA of boost return is left over. Only the fast corner was run.
+
+*Row boost at mid-rail during a wake-up (W5).* The supply block starts in retention, SLEEP falls at 100 ns, and
+until PORB passes a fifth of VDD the boost input of row 1 is held at half of VDD and that of row 2 at half of
+vddp, while the other inputs take their reset levels. Between the fall of SLEEP and PORB the charge pushed from
+the block into VRET was at most 0.055 fC (fast), both rows stayed within 0.83 mV of VRET, and the gate of their
+VDD switches stayed within 57 mV of VDD (wake_boost, five corners, build/modes/wake_boost). The row block is
+``ret | !porb``, so the request and pdd stacks stay cut until PORB, and VDD does not reach the row or VRET.
+
+- **The VRET rise read the start from .ic.** The first version of the wake_boost deck measured VRET's rise
+  against the corner's setting and gave 1.3 mV at typical, all of it from the start, where the initial
+  conditions lift VRET by about 1.3 mV and only the bleeder can take it down. The deck now measures the rise
+  from VRET's level as SLEEP falls, and the row supply against VRET itself.
+- **What the row_held row catches.** In a copy of the typical to fs runs with the row block taken from RET
+  alone (PORB left out of its NAND), the two rows rose 239 to 483 mV above VRET before PORB, the VDD switch gate
+  fell to 0 V (0.18 V at slow), and the charge into VRET stayed at 0.009 to 0.34 fC, because the pret interlock
+  kept the VRET switch off. So wake_boost_row_held (20 mV) catches that slip and wake_boost_midrail (1 fC) does
+  not. Both are rows of ``signoff/hakea.toml``.

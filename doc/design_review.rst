@@ -61,12 +61,15 @@ part does not exist yet, and the case stands in ``signoff/pending``.
      - CLK stopped right after SLEEP rises keeps the periphery powered.
      - serious
      - The pin table requires 8 clock cycles after each edge of SLEEP. With CLK stopped the macro idles and keeps its data.
-     - not yet run
+     - clock_stopped (typical, outside CI, ``make modes``): vddp 1.199 V and RET low through 310 ns of stopped
+       CLK, retention entered three edges after CLK returned, 7 reads after the wake-up with 0 wrong bits
    * - L4
      - SLEEP withdrawn during power-down or at the edge that raises GATE leaves READY low.
      - serious
      - Abort paths in the sequencer and a set-dominant RET.
-     - logic_bench (withdrawal at every cycle of a power-down); whole-macro run not yet run
+     - logic_bench (withdrawal at every cycle of a power-down); sleep_withdrawn (typical and slow, outside CI,
+       ``make modes``): with SLEEP crossing mid-rail 2 ps before to 1.7 ns after GATE, RET never set and READY
+       returned 160 to 162 ns after SLEEP fell, 10 reads with 0 wrong bits in each run
    * - L5
      - Long runs of writes to one column at ff and 85 C pump the other cells' low nodes through the raised bitline.
      - serious as a hazard
@@ -163,15 +166,19 @@ part does not exist yet, and the case stands in ``signoff/pending``.
      - serious
      - Not fixed here: the bleeder and the VRET pin contract belong to the supply block. The figure was the same
        before the change (43 fC). The suggested net-VRET-current row is passed on.
-     - not yet run; listed in ``signoff/pending`` under vret_source_only
+     - vret_alternating (fast, outside CI, ``make modes``): net current into VRET +1.31 uA over twenty reads
+       and +2.22 uA over six writes, VRET at most 0.27 mV above 0.85 V, 0 wrong bits. The bleeder carries
+       3.14 uA at ff and 85 C, not 2 uA, so the case does not occur at the fast corner
    * - W5
      - blockb rises before VDDP has ramped, so during wake-up an undefined boost can pull pdd down with no pret
        interlock and join VDD to VRET.
      - serious
      - The pret interlock is back in the pdd stack (W3), so an undefined boost must also raise pret to VDD
-       through request, which needs blockb and boost together; that is still possible during the ramp. Gating
-       blockb with PORB as suggested needs a change in the supply block's always-on gates and is passed on.
-     - not yet run (wake-up with boost forced to mid-rail); listed in ``signoff/pending`` as wake_boost_midrail
+       through request, which needs blockb and boost together. The row block is ``ret | !porb``, so blockb stays
+       low until PORB and an undefined boost cannot act during the ramp. With PORB left out of the row block
+       (a copy of the runs) the row was boosted before PORB, but the pret interlock still kept VDD out of VRET.
+     - wake_boost_midrail and wake_boost_row_held (wake_boost, supply block, five corners): at most 0.055 fC
+       into VRET and 0.83 mV of row rise before PORB, because the row block already includes ``!porb``
    * - W6
      - The replica is on the static vwl from the enable, while the cells wait for their wordline to rise, so
        the timer runs about 0.15 ns ahead.
