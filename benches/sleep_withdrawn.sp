@@ -53,7 +53,13 @@ rdin7 word_b din7 200
 .control
 save ready sleep dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 xmacro.gate xmacro.vddp xmacro.porb
 + xmacro.xcore.ret
-tran 200p 720n 0 200p uic
+* A withdrawal well after GATE lets vddp sag and ramp again, where a 200 ps step stopped with "timestep
+* too small" (skew 60 ns at typical, 416.9 ns), and a 100 ps cap ran through.
+if skew > 10n
+  tran 100p 720n 0 100p uic
+else
+  tran 200p 720n 0 200p uic
+end
 let threshold = 0.5*supply
 let unmeasured = 0
 let gate_clock = gate_edge*period
