@@ -695,8 +695,10 @@ slow. The deck now withdraws SLEEP so that it crosses half of VDD at the pin wit
 0.3 ns at slow), and later skews were run with ``--at skew=``. The set-dominant RET latch needs GATE and SLEEP
 high together for longer than these overlaps, so RET never set up to 1.7 ns after GATE, the sequencer went from
 its gated state through the five-cycle rearm count, and READY rose about 161 ns after SLEEP fell. With SLEEP
-withdrawn one cycle after GATE, RET set and cleared again, vddp fell only to 1.113 V, PORB stayed high, and the
-sequencer took the same rearm path.
+withdrawn one cycle after GATE, RET set and cleared again, vddp fell only to 1.113 V, far above the detector's
+falling trip, and READY came after the same rearm count. With SLEEP withdrawn three cycles after GATE, vddp fell
+to 0.48 V at typical and READY came 101.2 ns after SLEEP, sooner than the rearm count allows, so the logic came
+back through its reset and wake count. At slow vddp fell only to 0.73 V and the rearm path gave 162.1 ns.
 
 .. list-table::
    :header-rows: 1
@@ -731,6 +733,12 @@ sequencer took the same rearm path.
      - 161.2
      - 9, 0
      - sleep_withdrawn-typical-20ns, 15.8
+   * - typical, 60 ns
+     - 59.80
+     - 1.230
+     - 101.2
+     - 10, 0
+     - sleep_withdrawn-typical-60ns, 18.1
    * - slow, 0.3 ns
      - -0.002
      - 0.011
@@ -749,16 +757,29 @@ sequencer took the same rearm path.
      - 160.1
      - 10, 0
      - sleep_withdrawn-slow-late, 16.8
+   * - slow, 60 ns
+     - 59.70
+     - 1.103
+     - 162.1
+     - 7, 0
+     - sleep_withdrawn-slow-60ns, 17.2
+
+- **A late withdrawal stopped the transient.** With SLEEP 60 ns after GATE at typical the first run stopped with
+  "timestep too small" at node vdd 16.8 ns after SLEEP fell, while vddp ramped again from 0.48 V. This is the
+  event of the power-up stops (Simulation time and transient stops). A copy with the step capped at 100 ps ran
+  through in 18.3 minutes (build/modes/sw60-tmax100), so the deck caps the step at 100 ps for skews above 10 ns.
+  The 60 ns runs in the table are with that cap, and the typical one replaced the stopped run in its folder. A
+  copy with reltol 1e-4 was stopped unfinished after 22 minutes to free the core.
 
 *Alternating reads from a VRET that only sources (W4).* At the fast corner the deck reads the two words in turn
 for 24 cycles, writes them six times with the opposite data each time (every write flips eight cells at VRET),
 and reads them back. Over the last twenty reads the net current into the VRET pin was +1.31 uA, and over the
 writes +2.22 uA, so the macro stayed a load and the regulator kept sourcing. VRET stayed between 0.84999 and
-0.85027 V, 0.27 mV above its setting at most, and it was at 0.85009 V both at the first and at the last
-of the twenty reads. No bit
-of the 28 reads was wrong (vret_alternating, fast, build/modes/vret_alternating-fast, 30.4 minutes). The review
-took a 2 uA bleeder against 45 fC a boost. At ff, 85 C and 1.32 V the bleeder carries 3.14 uA (supply, fast, build/modes/supply-fast),
-so about 1.8 uA of boost return is left over. Only the fast corner was run.
+0.85027 V, 0.27 mV above its setting at most, and it was at 0.85009 V both at the first and at the last of the
+twenty reads. No bit of the 28 reads was wrong (vret_alternating, fast, build/modes/vret_alternating-fast, 30.4
+minutes). The review took a 2 uA bleeder against 45 fC a boost. At ff, 85 C and 1.32 V the bleeder carries
+3.14 uA (supply, fast, build/modes/supply-fast), so about 1.8 uA of boost return is left over. Only the fast
+corner was run.
 
 *Row boost at mid-rail during a wake-up (W5).* The supply block starts in retention, SLEEP falls at 100 ns, and
 until PORB passes a fifth of VDD the boost input of row 1 is held at half of VDD and that of row 2 at half of
@@ -771,7 +792,7 @@ VDD switches stayed within 57 mV of VDD (wake_boost, five corners, build/modes/w
   against the corner's setting and gave 1.3 mV at typical, all of it from the start, where the initial
   conditions lift VRET by about 1.3 mV and only the bleeder can take it down. The deck now measures the rise
   from VRET's level as SLEEP falls, and the row supply against VRET itself.
-- **What the row_held row catches.** In a copy of the typical to fs runs with the row block taken from RET
+- **What the row_held row catches.** In copies of the five corners' runs with the row block taken from RET
   alone (PORB left out of its NAND), the two rows rose 239 to 483 mV above VRET before PORB, the VDD switch gate
   fell to 0 V (0.18 V at slow), and the charge into VRET stayed at 0.009 to 0.34 fC, because the pret interlock
   kept the VRET switch off. So wake_boost_row_held (20 mV) catches that slip and wake_boost_midrail (1 fC) does

@@ -69,7 +69,8 @@ part does not exist yet, and the case stands in ``signoff/pending``.
      - Abort paths in the sequencer and a set-dominant RET.
      - logic_bench (withdrawal at every cycle of a power-down); sleep_withdrawn (typical and slow, outside CI,
        ``make modes``): with SLEEP crossing mid-rail 2 ps before to 1.7 ns after GATE, RET never set and READY
-       returned 160 to 162 ns after SLEEP fell, 10 reads with 0 wrong bits in each run
+       returned 160 to 162 ns after SLEEP fell, 10 reads with 0 wrong bits in each run; withdrawn 20 and 60 ns
+       after GATE, READY returned too, with 0 wrong bits
    * - L5
      - Long runs of writes to one column at ff and 85 C pump the other cells' low nodes through the raised bitline.
      - serious as a hazard
