@@ -2,9 +2,9 @@ CONFIG  := signoff/hakea.toml
 CORNERS := typical slow fast sf fs
 SEEDS   ?= 200
 BENCHES := pattern access read_margin hold retention wakeup read_power wlgen wlrange sensecap readpath decoder supply \
-           readpath_mismatch write_margin write_storm
+           readpath_mismatch write_margin write_storm wake_boost
 LAYOUT  := build/layout/hakea_colslice.gds build/layout/hakea_sense.gds build/layout/hakea_column.gds
-BLOCKS  := wlgen wlrange decoder supply readpath sensecap hold read_margin write_margin write_storm
+BLOCKS  := wlgen wlrange decoder supply readpath sensecap hold read_margin write_margin write_storm wake_boost
 CROSSINGS := slow_cold_high fast_hot_low slow_passives_low fast_passives_high
 comma   := ,
 empty   :=
@@ -14,7 +14,7 @@ export TMPDIR ?= /tmp
 TRIM_CORNERS := trim_tt,trim_ss,trim_ff,trim_sf,trim_fs
 
 .PHONY: all tables rtl netlists layout picture typ corners mc window crossings model trim retention_temperature plots \
-        datasheet check clean
+        datasheet modes check clean
 
 all: netlists rtl $(LAYOUT)
 
@@ -68,6 +68,14 @@ crossings: all
 	for corner in $(CROSSINGS); do \
 	  signoff sim signoff/extra/crossings.toml $(BLOCKS) --corner $$corner --samples 0 --out build/crossings/$$corner || exit 1; done
 	signoff sim signoff/extra/column_crossings.toml sense_decision slice_return --corner $(subst $(space),$(comma),$(CROSSINGS)) --out build/crossings/column
+
+# Outside CI: the mode changes on the whole macro, 16 to 30 minutes a run
+modes: all
+	signoff sim signoff/extra/modes.toml clock_stopped --corner typical --out build/modes/clock_stopped
+	signoff sim signoff/extra/modes.toml sleep_withdrawn --corner typical,slow -j 2 --out build/modes/sleep_withdrawn
+	for skew in 1.5n 20n 60n; do \
+	  signoff sim signoff/extra/modes.toml sleep_withdrawn --corner typical --at skew=$$skew --out build/modes/sleep_withdrawn-$$skew || exit 1; done
+	signoff sim signoff/extra/modes.toml vret_alternating --corner fast --out build/modes/vret_alternating
 
 # MODEL AND TRIM
 # The model at every corner, and the production trim at 27 C, 1.2 V and VRET 0.8 V for each process, then
