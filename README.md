@@ -58,9 +58,9 @@ reason and attempts.
 | wlgen_droop | 20 mV | every corner | typical 9.4, slow 11.6, fast 8.0, sf 9.4, fs 9.4 mV | yes | wlgen, build/fin/wlgen-* |
 | logic_bench | 0 failures | RTL and mapped netlist | 0 | yes | logic_bench (Icarus), make check |
 | logic_reset | 0 unknown outputs | after reset | 0 | yes | logic_reset (Icarus), make check |
-| trim_window | at least 0 codes | 40 combinations | not built | no | the model and `make trim` are not built |
-| model_bitline | 15 % | every corner | not built | no | the Python model is not built |
-| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns, at least 0 ns | slow and fast, 5 % derate | not built | no | the OpenROAD flow of hakea_ctrl is not built |
+| trim_window | at least 0 codes | 40 combinations: each corner at -40 and 85 C, 1.08 and 1.32 V, VRET 0.75 and 0.85 V | 0 to 2 at 1.32 V; at 1.08 V -1 to -5 at typical, slow, sf and fs, 0 and 1 at fast | no | trim, build/sim-trim and build/sim-trim-fast (design notes, Model and production trim) |
+| model_bitline | 15 % | every corner | typical 10.2, slow 13.5, fast 4.7, sf 2.3, fs 10.9 % (model against the read-path deck) | yes | model, build/sim-model |
+| flow_violations / flow_setup_slack / flow_hold_slack | 0 / at least 0 ns / at least 0 ns | slow and fast, 5 % derate | 0 / -0.240 ns (slow; fast 0.126) / 0.123 ns | yes / no / yes | flow, build/sim-flow |
 | read_margin_stretch (stretch) | sigma/mean 0.1667 | 200 samples, every corner | as read_margin | no (slow, fs) | as read_margin |
 | retention_leakage_stretch (stretch) | 200 pA a bit | fast | 443.8 pA | no | as retention_leakage |
 
@@ -72,7 +72,14 @@ read path under mismatch reads 200 samples at slow with no wrong read and no fli
 SAE (readpath_mismatch, build/rpm-slow); a write at VRET flips the cell 0.37 to 0.40 ns into a 9.6 ns wordline pulse in 200
 samples at sf (write_margin); 1000 writes into one column at fast leave the other cells' low nodes at 53 mV at most
 (write_storm); the generator's step, the decoder's sequences and levels, and the clamps and READY during a wake-up
-with undefined logic outputs.
+with undefined logic outputs; with two rows' boost inputs at mid-rail through a wake-up, at most 0.055 fC reaches
+VRET and the rows stay within 0.83 mV of it before PORB (wake_boost, five corners).
+
+The mode changes of the design review ran on the whole macro outside CI (`make modes`, design notes, Mode changes):
+CLK stopped one cycle after SLEEP for 310 ns, then the words read back with no wrong bit (clock_stopped, typical);
+SLEEP withdrawn as GATE rises and at later skews, READY back after 101 to 162 ns and no wrong bit (sleep_withdrawn,
+typical and slow); alternating reads then writes from a VRET regulator that only sources, VRET at most 0.27 mV
+above its setting and no wrong bit (vret_alternating, fast).
 
 ## Use
 
