@@ -1077,3 +1077,20 @@ VDD switches stayed within 57 mV of VDD (wake_boost, five corners, build/modes/w
   fell to 0 V (0.18 V at slow), and the charge into VRET stayed at 0.009 to 0.34 fC, because the pret interlock
   kept the VRET switch off. So wake_boost_row_held (20 mV) catches that slip and wake_boost_midrail (1 fC) does
   not. Both are rows of ``signoff/hakea.toml``.
+
+Clean-clone CI with the model, the trim and the flow
+----------------------------------------------------
+
+``.ci/run`` on a clean clone with an empty HOME (8 cores) finished green in 86 minutes wall (5157 s) and 9.8
+CPU-hours (585.6 minutes of user time and 1.6 of system time in its children). ``make trim`` gave the committed
+codes again. signoff run hakea: OPEN, with only the pending rows failing (27 of 32 items, four faults caught);
+hakea_column: SIGNOFF PASS. The trim window bench took about 50 CPU-minutes of that and the model about 8.
+
+- **The trim's codes cost read margin at typical and fs.** With the codes of ``make trim`` (6, 7, 6, 8, 4) the read
+  margin's sigma over mean is 0.218 at typical, 0.170 at fast and 0.532 at fs (read_margin, 200 samples, CI run),
+  against 0.152, 0.120 and 0.277 at the transistor map's codes (5, 5, 3). Where the model's two edges cross, the
+  trim takes the lowest code that reads, and the model's flip edge sits one code high at tt, because its 24
+  butterflies have their cell supply at VDD rather than through the row switch. Not fixed.
+- **tables/trim.csv follows the die's code.** The model takes SAE to output from the read-path deck at the die's
+  current code, so a second ``make trim`` after a change of code moves the table's access times slightly (ff in
+  the CI run, after the code went from 5 to 6). The codes themselves came out the same on the second pass.

@@ -45,22 +45,22 @@ reason and attempts.
 
 | Row | Limit | Where the specification sets it | Figure | Met | Run |
 |---|---|---|---|---|---|
-| function_typical | 0 bit errors | typical | 0 | yes | pattern, typical, build/fin/pattern-typical |
-| function_corners | 0 bit errors | every corner | 0 at typical, slow, fast, sf and fs | yes | pattern at all five in the clean-clone CI run (`.ci/run`, build/signoff/hakea); typical, slow, sf and fs also build/fin/pattern-* |
+| function_typical | 0 bit errors | typical | 0 | yes | pattern, typical, code 6, clean-clone CI run and build/sim-pat-newcodes |
+| function_corners | 0 bit errors | every corner | 0 at typical, slow, fast, sf and fs | yes | pattern at all five in the clean-clone CI run (`.ci/run`, build/signoff/hakea) with the trim's codes; typical, fast and fs also build/sim-pat-newcodes |
 | read_access | 5 ns | slow, 1.08 V, -40 and 85 C, extracted periphery | 6.66 ns at -40 C, 8.68 ns at 85 C (code 7) | no | access, slow, build/fin/access-slow |
-| read_margin | sigma/mean 0.2 | 200 samples, every corner, die's code | typical 0.152, slow 1.128, fast 0.120, sf 0.155, fs 0.277 | no (slow, fs) | read_margin, 200 samples each, make window (tables/window.txt) |
-| read_margin_mean | above 0 | 200 samples, every corner | typical 252.9, slow 31.3, fast 331.5, sf 240.6, fs 122.4 mV | yes | as read_margin |
+| read_margin | sigma/mean 0.2 | 200 samples, every corner, die's code | typical 0.218, slow 1.128, fast 0.170, sf 0.155, fs 0.532 (codes 6, 7, 6, 8, 4) | no (typical, slow, fs) | read_margin, 200 samples each, clean-clone CI run |
+| read_margin_mean | above 0 | 200 samples, every corner | typical 183.6, slow 31.3, fast 254.4, sf 240.6, fs 67.3 mV | yes | as read_margin |
 | hold_low_node | 80 mV | 200 samples, every corner | typical 0.10, slow 227.6 (230.2 with CI's samples), fast 0.13, sf 26.0, fs 1.37 mV | no (slow) | hold, 200 samples each |
 | retention_leakage | 500 pA a bit | fast, 85 C, VRET 0.85 V, VDD 1.32 V | 443.8 pA | yes | retention, fast, build/ret-fast |
 | wake_up | 200 ns | slow | 156.4 ns | yes | wakeup, slow, build/fin/wakeup-slow |
-| read_power | 250 uW | typical, 1.2 V, 27 C, alternating reads at 50 MHz | 197.1 uW | yes | read_power, typical, build/fin/read_power-typical |
-| wlgen_startup | 100 ns | every corner | typical 42.8, slow 62.3, fast 34.0, sf 55.7, fs 44.0 ns | yes | wlgen, build/fin/wlgen-* |
-| wlgen_droop | 20 mV | every corner | typical 9.4, slow 11.6, fast 8.0, sf 9.4, fs 9.4 mV | yes | wlgen, build/fin/wlgen-* |
+| read_power | 250 uW | typical, 1.2 V, 27 C, alternating reads at 50 MHz | 197.2 uW | yes | read_power, typical, code 6, clean-clone CI run |
+| wlgen_startup | 100 ns | every corner | typical 44.6, slow 62.3, fast 34.8, sf 55.7, fs 46.4 ns | yes | wlgen, clean-clone CI run |
+| wlgen_droop | 20 mV | every corner | typical 10.5, slow 11.6, fast 9.1, sf 9.4, fs 10.4 mV | yes | wlgen, clean-clone CI run |
 | logic_bench | 0 failures | RTL and mapped netlist | 0 | yes | logic_bench (Icarus), make check |
 | logic_reset | 0 unknown outputs | after reset | 0 | yes | logic_reset (Icarus), make check |
-| trim_window | at least 0 codes | 40 combinations: each corner at -40 and 85 C, 1.08 and 1.32 V, VRET 0.75 and 0.85 V | 0 to 2 at 1.32 V; at 1.08 V -1 to -5 at typical, slow, sf and fs, 0 and 1 at fast | no | trim, build/sim-trim and build/sim-trim-fast (design notes, Model and production trim) |
-| model_bitline | 15 % | every corner | typical 10.2, slow 13.5, fast 4.7, sf 2.3, fs 10.9 % (model against the read-path deck) | yes | model, build/sim-model |
-| flow_violations / flow_setup_slack / flow_hold_slack | 0 / at least 0 ns / at least 0 ns | slow and fast, 5 % derate | 0 / -0.240 ns (slow; fast 0.126) / 0.123 ns | yes / no / yes | flow, build/sim-flow |
+| trim_window | at least 0 codes | 40 combinations: each corner at -40 and 85 C, 1.08 and 1.32 V, VRET 0.75 and 0.85 V | 0 to 2 at 1.32 V; at 1.08 V -1 to -5 at typical, slow, sf and fs, 0 and 1 at fast (16 of 40 below 0) | no | trim, clean-clone CI run |
+| model_bitline | 15 % | every corner | typical 10.2, slow 13.5, fast 4.7, sf 2.3, fs 10.9 % (model against the read-path deck) | yes | model, clean-clone CI run and build/sim-model |
+| flow_violations / flow_setup_slack / flow_hold_slack | 0 / at least 0 ns / at least 0 ns | slow and fast, 5 % derate | 0 / -0.240 ns (slow; fast 0.126) / 0.123 ns | yes / no / yes | flow, clean-clone CI run and build/sim-flow |
 | read_margin_stretch (stretch) | sigma/mean 0.1667 | 200 samples, every corner | as read_margin | no (slow, fs) | as read_margin |
 | retention_leakage_stretch (stretch) | 200 pA a bit | fast | 443.8 pA | no | as retention_leakage |
 
