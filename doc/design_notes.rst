@@ -1089,8 +1089,8 @@ hakea_column: SIGNOFF PASS. The trim window bench took about 50 CPU-minutes of t
 - **The trim's codes cost read margin at typical and fs.** With the codes of ``make trim`` (6, 7, 6, 8, 4) the read
   margin's sigma over mean is 0.218 at typical, 0.170 at fast and 0.532 at fs (read_margin, 200 samples, CI run),
   against 0.152, 0.120 and 0.277 at the transistor map's codes (5, 5, 3). Where the model's two edges cross, the
-  trim takes the lowest code that reads, and the model's flip edge sits one code high at tt, because its 24
-  butterflies have their cell supply at VDD rather than through the row switch. Not fixed.
+  trim takes the lowest code that reads, and the model's flip edge sits one code high at tt. Its 24 draws and its
+  cell supply at VDD rather than through the row switch are the likely causes; neither was checked. Not fixed.
 - **tables/trim.csv follows the die's code.** The model takes SAE to output from the read-path deck at the die's
   current code, so a second ``make trim`` after a change of code moves the table's access times slightly (ff in
   the CI run, after the code went from 5 to 6). The codes themselves came out the same on the second pass.

@@ -401,7 +401,8 @@ def trim_section(trim, window, config):
         return lines
     lines += paragraph("The die's code of each process is the one that ``make trim`` chose on the model "
                        "(``tables/trim.csv``), midway between the lowest code that meets access and the highest that "
-                       "leaves every cell intact.")
+                       "leaves every cell intact, or the lowest code that meets access where those two cross "
+                       "(``benches/trim_code.inc`` names each process's window).")
     rows = []
     for process, codes in trim.items():
         code, entry = next((code, entry) for code, entry in codes.items() if entry["chosen"])
