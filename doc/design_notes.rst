@@ -856,7 +856,7 @@ Results at the locked corners (``signoff sim signoff/hakea.toml model``, build/s
      - 4.5 mV
      - 0.2 mV
 
-The model runs in about 90 s a corner (80 CPU-seconds of ngspice and the rest in Python).
+The model runs in about 90 s a corner (build/sim-model: five corners side by side in 93 s wall and 6.3 CPU-minutes).
 
 - **The sensed side alone came out twice the transistors.** A model of the sensed bitline fed by the cell's
   read current at DC gave 66 mV against 35 mV at typical, code 5 (88 %). The boost lifts the low node to about
@@ -883,7 +883,8 @@ The model runs in about 90 s a corner (80 CPU-seconds of ngspice and the rest in
 256-bit die yield of 99 % and the highest code that leaves every cell intact (a flip no likelier than a read
 margin 5 sigma under its mean, the specification's margin), and writes ``benches/trim_code.inc`` and
 ``tables/trim.csv``. Where the two edges cross, the lowest code that reads is taken, since the macro must
-read. It then runs the critical-path deck at the chosen codes at trim_tt, trim_ss and trim_ff.
+read. It then runs the critical-path deck at the chosen codes at trim_tt, trim_ss and trim_ff (build/trim-confirm
+in the table below, and again in the clean-clone CI run).
 
 .. list-table::
    :header-rows: 1
@@ -943,7 +944,8 @@ code from the nearer edge, negative where the die's code lies outside the window
 
 The second circuit fault, ``tests/faults/tap_string_foot_on_tap8.patch``, joins the generator's foot resistor to
 tap8 instead of tap0, so codes 0 to 8 share one level. It is caught by wlgen_step (12.7 to 17.9 mV against at
-least 20 mV at the five corners, wlrange in a patched copy) and by model_bitline: in a patched copy the model's
+least 20 mV at the five corners, wlrange in a patched copy and the clean-clone CI run) and by model_bitline (up to
+188 % at sf, three corners outside, CI run): in a patched copy the model's
 levels of codes 0 to 8 all read 362.7 mV at typical, its midway code moved from 6 to 12, and the die's code 6 read
 3.6 mV in the model against 2.9 and 1.9 mV on transistors with one wrong read (83 % at typical, 36 % at slow).
 

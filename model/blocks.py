@@ -4,8 +4,12 @@ import math
 import statistics
 from pathlib import Path
 
+import numpy
+
+from benches.rnm import read_noise_margin
+
 from . import spice
-from .waveform import WaveformError, read_table
+from .waveform import read_table
 
 ROOT = Path(__file__).resolve().parent.parent
 CODES = range(16)
@@ -176,18 +180,27 @@ def mismatch(setting, levels):
     pair_sigma = statistics.stdev(logs_first)
     pair_gm_id = (statistics.mean(logs_first) - statistics.mean(logs_second)) / (gate[second] - gate[first])
 
-    from benches.rnm import read_noise_margin
-    margins = []
-    for code in CODES:
-        curves = read_table(setting.folder / f"butterfly{code}.txt")
-        sweep = curves[next(iter(curves))]
-        import numpy
-        row = []
-        for sample in range(SAMPLES):
-            row.append(read_noise_margin(numpy.array(sweep), numpy.array(curves[f"v(left{sample})"]),
-                                         numpy.array(curves[f"v(right{sample})"])))
-        margins.append(row)
+    margins = [[butterfly_margin(setting.folder / f"butterfly{code}.txt", f"v(left{sample})", f"v(right{sample})")
+                for sample in range(SAMPLES)] for code in CODES]
     return wordline, access_sigma, pair_sigma, pair_gm_id, margins
+
+
+def butterfly_margin(path, left, right):
+    """Read noise margin of one butterfly in a wrdata file, from its two halves' outputs."""
+    curves = read_table(path, [left, right])
+    sweep = curves[next(iter(curves))]
+    return read_noise_margin(numpy.array(sweep), numpy.array(curves[left]), numpy.array(curves[right]))
+
+
+def static_margin(setting, level, name):
+    """Read noise margin of the nominal cell at one wordline level, with its row at VDD."""
+    body = "\n".join(["vvdd vdd 0 {vdd}", "vcell vcell 0 {vdd}", f"vwl wl 0 {level:.6f}", "vsweep in 0 0",
+                      "xleft 0 wl in left vcell vdd 0 hakea_half", "xright 0 wl in right vcell vdd 0 hakea_half",
+                      ".option method=gear reltol=1e-4", ".control", f"dc vsweep 0 {setting.vdd} 2m",
+                      "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt v(left) v(right)",
+                      "echo done = 1", ".endc"])
+    spice.need(spice.run_deck(setting, name, body), ["done"], name)
+    return butterfly_margin(setting.folder / f"{name}.txt", "v(left)", "v(right)")
 
 
 # HOLD LEAKAGES

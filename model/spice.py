@@ -71,6 +71,11 @@ def run_deck(setting, name, body, header=None):
     for trouble in ("Timestep too small", "timestep too small", "doAnalyses", "simulation(s) aborted"):
         if trouble in text:
             raise SimulationError(f"{deck}: '{trouble}' in {log}")
+    return figures_in(text)
+
+
+def figures_in(text):
+    """Every 'name = number' line of an ngspice log; the last one printed under a name wins."""
     figures = {}
     for line in text.splitlines():
         match = FIGURE.match(line)

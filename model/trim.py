@@ -83,7 +83,7 @@ def write(runs):
 
 # TRIM WINDOW ON TRANSISTORS
 def critical_path(setting, code):
-    """The critical-path deck at one code: access within the limit, right data and no flip."""
+    """Whether the critical-path deck at one code reads within the limit, with right data and no flip."""
     text = (ROOT / "benches" / "critpath.sp").read_text()
     # the deck's input flops are the kit's standard cells, which signoff adds only to plain decks
     cells = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -93,26 +93,9 @@ def critical_path(setting, code):
     figures = spice.run_deck(setting, f"critpath_{code}", body)
     # the deck withholds its figures and prints the count of failed measures when a read never came
     if "unmeasured" in figures or "unmeasured_flips" in figures:
-        return False, math.inf
-    spice.need(figures, ["t_access_ns", "read_errors", "bit_flips"], f"critpath_{code}")
-    ok = figures["t_access_ns"] <= ACCESS_LIMIT_NS and figures["read_errors"] == 0 and figures["bit_flips"] == 0
-    return ok, figures["t_access_ns"]
-
-
-def static_margin(setting, level, code):
-    """Read noise margin of the nominal cell at one wordline level, with its row boosted to VDD."""
-    from benches.rnm import read_noise_margin
-    import numpy
-    body = "\n".join(["vvdd vdd 0 {vdd}", "vcell vcell 0 {vdd}", f"vwl wl 0 {level:.6f}", "vsweep in 0 0",
-                      "xleft 0 wl in left vcell vdd 0 hakea_half", "xright 0 wl in right vcell vdd 0 hakea_half",
-                      ".option method=gear reltol=1e-4", ".control", "dc vsweep 0 {vdd} 2m".replace("{vdd}", str(setting.vdd)),
-                      "set wr_singlescale", "set wr_vecnames", f"wrdata margin_{code}.txt v(left) v(right)",
-                      "echo done = 1", ".endc"])
-    spice.need(spice.run_deck(setting, f"margin_{code}", body), ["done"], "margin")
-    from .waveform import read_table
-    curves = read_table(setting.folder / f"margin_{code}.txt", ["v(left)", "v(right)"])
-    sweep = curves[next(iter(curves))]
-    return read_noise_margin(numpy.array(sweep), numpy.array(curves["v(left)"]), numpy.array(curves["v(right)"]))
+        return False
+    access, errors, flips = spice.need(figures, ["t_access_ns", "read_errors", "bit_flips"], f"critpath_{code}")
+    return access <= ACCESS_LIMIT_NS and errors == 0 and flips == 0
 
 
 def window_bench():
@@ -123,12 +106,12 @@ def window_bench():
 
     def reads(candidate):
         if candidate not in fast:
-            fast[candidate] = critical_path(setting, candidate)[0]
+            fast[candidate] = critical_path(setting, candidate)
         return fast[candidate]
 
     def keeps(candidate):
         if candidate not in intact:
-            intact[candidate] = static_margin(setting, levels[candidate], candidate) > 0
+            intact[candidate] = blocks.static_margin(setting, levels[candidate], f"margin_{candidate}") > 0
         return intact[candidate]
 
     if reads(code) and keeps(code):

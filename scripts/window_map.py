@@ -3,20 +3,20 @@
 
 import argparse
 import math
-import re
 import statistics
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model.spice import figures_in  # noqa: E402
 CONFIG = "signoff/hakea.toml"
 PROCESS_NUMBER = {"typical": 0, "slow": 1, "fast": 2, "sf": 3, "fs": 4}  # the corners' proc parameter
 CODES = range(16)
 TEMPERATURES = (-40, 85)
 ACCESS_LIMIT_NS = 5.0  # the specification's read access
 MARGIN_LIMIT = 0.2  # the specification's sigma over mean of the read noise margin
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 ACCESS_FIGURES = ("t_access_ns", "read_errors", "bit_flips")
 
 
@@ -31,12 +31,7 @@ def read_figures(log):
         text = Path(log).read_text(errors="replace")
     except OSError as error:
         raise MapError(f"cannot read {log}: {error}")
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures
+    return figures_in(text)
 
 
 def folder_settings(name, corner):
