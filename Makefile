@@ -13,10 +13,14 @@ export TMPDIR ?= /tmp
 
 TRIM_CORNERS := trim_tt,trim_ss,trim_ff,trim_sf,trim_fs
 
-.PHONY: all tables rtl netlists layout picture typ corners mc window crossings model trim retention_temperature plots \
-        datasheet modes check clean
+.PHONY: all setup tables rtl netlists layout picture typ corners mc window crossings model trim retention_temperature \
+        plots datasheet modes check clean
 
-all: netlists rtl $(LAYOUT)
+all: setup netlists rtl $(LAYOUT)
+
+# make, GNU time and the Python packages, where the machine lacks them
+setup:
+	scripts/setup.sh
 
 tables:
 	python3 scripts/tables.py
@@ -29,8 +33,8 @@ build/rtl/hakea_ctrl.spice: rtl/hakea_ctrl.sv scripts/synth.tcl scripts/netlist_
 	SYNTH_OUT=build/rtl yosys -q -c scripts/synth.tcl -l build/rtl/synth.log
 	python3 scripts/netlist_spice.py build/rtl/hakea_ctrl.json rtl/hakea_ctrl.sv $@
 
-# GENERATED NETLISTS
-netlists: cells/hakea_array.spice cells/hakea.spice
+# GENERATED NETLISTS AND STIMULUS
+netlists: cells/hakea_array.spice cells/hakea.spice benches/pattern_stimulus.inc
 
 cells/hakea_array.spice: cells/gen_array.py
 	python3 cells/gen_array.py
@@ -38,8 +42,11 @@ cells/hakea_array.spice: cells/gen_array.py
 cells/hakea.spice: cells/gen_top.py
 	python3 cells/gen_top.py
 
+benches/pattern_stimulus.inc: benches/gen_pattern.py
+	python3 benches/gen_pattern.py
+
 # LAYOUT
-$(LAYOUT) &: layout/draw_column.py
+$(LAYOUT) &: layout/draw_column.py | setup
 	python3 layout/draw_column.py build/layout
 
 layout: $(LAYOUT)
@@ -50,8 +57,9 @@ picture: $(LAYOUT)
 	$$PYTHON_EXE scripts/layout_png.py build/layout/hakea_column.gds doc/column_layout.png
 
 # SIMULATION
+# The checkerboard and its inverse written and read back on the whole macro at typical
 typ: all
-	signoff sim $(CONFIG) $(BENCHES) --corner typical
+	signoff sim $(CONFIG) pattern --corner typical --out build/typ
 
 corners: all
 	for corner in $(CORNERS); do signoff sim $(CONFIG) $(BENCHES) --corner $$corner --samples 0 || exit 1; done
@@ -95,8 +103,7 @@ retention_temperature: all
 
 # DATASHEET
 # Both read the last signoff run in build/signoff/hakea, so they follow make check.
-plots:
-	python3 -m pip install --quiet --disable-pip-version-check matplotlib==3.11.2
+plots: setup
 	python3 scripts/plots.py
 
 datasheet: plots

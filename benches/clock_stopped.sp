@@ -99,10 +99,14 @@ if ready_rise > 0
 end
 
 * READ-BACK
-* A read counts where READY is high just before its edge, and is sampled 0.9 of a period after it.
+* A read counts where READY is high just before its edge, and is sampled 0.9 of a period after it. Words 5
+* and 10 hold complements, so a read that was made changes every output bit. DOUT is also sampled at the
+* edge, and a read whose bits did not all change is not counted as checked, because it could have passed
+* on the output latch's old value.
 compose expected_a values 0 1 0 1 1 0 1 0
 let bit_errors = 0
 let reads_checked = 0
+let reads_unchanged = 0
 let cycle = release
 while cycle < 54
   let before = cycle*period - 1n
@@ -112,21 +116,32 @@ while cycle < 54
     let unmeasured = unmeasured + 1
   end
   if level > threshold
-    let reads_checked = reads_checked + 1
+    let edge_time = cycle*period
     let moment = (cycle + 0.9)*period
+    let unchanged = 0
     let bit = 0
     foreach pin dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7
       let want = abs(expected_a[bit] - (cycle % 2))
       let sample = -1
+      let held = -1
       meas tran sample find v($pin) at=$&moment
-      if sample < -0.5
+      meas tran held find v($pin) at=$&edge_time
+      if sample < -0.5 | held < -0.5
         let unmeasured = unmeasured + 1
       else
         if abs((sample > threshold) - want) > 0.5
           let bit_errors = bit_errors + 1
         end
+        if abs((sample > threshold) - (held > threshold)) < 0.5
+          let unchanged = 1
+        end
       end
       let bit = bit + 1
+    end
+    if unchanged > 0.5
+      let reads_unchanged = reads_unchanged + 1
+    else
+      let reads_checked = reads_checked + 1
     end
   end
   let cycle = cycle + 1
@@ -153,6 +168,7 @@ else
     print t_ready_ns
   end
   print reads_checked
+  print reads_unchanged
   print bit_errors
 end
 .endc

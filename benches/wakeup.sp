@@ -52,46 +52,52 @@ let sleep_fall = (release - 0.5)*period + 0.05n
 let unmeasured = 0
 
 * FIRST CORRECT READ
-* The first read that is right and is followed by another right one. Word 10 is read in the release
-* cycle, word 5 in the next, and so on.
+* Word 10 is read in the release cycle, word 5 in the next, and so on, so a read that was made changes
+* every output bit. A read is good where every bit is right 0.9 of a period after its edge and differs
+* from its level at the edge, because a bit that kept the output latch's old level proves nothing. The
+* first good read that is followed by another right one is taken.
 compose expected_a values 0 1 0 1 1 0 1 0
 let first_good = -1
 let last_good = 0
 let read = 0
 while read < 12
-  let moment = (release + read + 0.9)*period
-  let good = 1
+  let edge_time = (release + read)*period
+  let moment = edge_time + 0.9*period
+  let right = 1
+  let changed = 1
   let bit = 0
   foreach pin dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7
     let want = abs(expected_a[bit] - ((read + 1) % 2))
     let sample = -1
+    let held = -1
     meas tran sample find v($pin) at=$&moment
-    if sample < -0.5
+    meas tran held find v($pin) at=$&edge_time
+    if sample < -0.5 | held < -0.5
       let unmeasured = unmeasured + 1
     end
     if abs((sample > threshold) - want) > 0.5
-      let good = 0
+      let right = 0
+    end
+    if abs((sample > threshold) - (held > threshold)) < 0.5
+      let changed = 0
     end
     let bit = bit + 1
   end
-  if good * last_good > 0.5 & first_good < 0
+  if right * last_good > 0.5 & first_good < 0
     let first_good = read - 1
   end
-  let last_good = good
+  let last_good = right * changed
   let read = read + 1
 end
 
 * WAKE-UP TIME
-* The read after the first correct one flips every output, so its access time stands in for that of
-* the first, whose outputs may already hold the right levels.
+* From the release of SLEEP to the last output crossing of the first good read.
 if first_good > -0.5
   let read_edge = (release + first_good)*period + 0.05n
-  let next_edge = read_edge + period
-  let from = next_edge - 1n
   let valid = 0
   foreach pin dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7
     let crossing = -1
-    meas tran crossing when v($pin)=$&threshold cross=1 from=$&from
+    meas tran crossing when v($pin)=$&threshold cross=1 from=$&read_edge
     if crossing < 0
       let unmeasured = unmeasured + 1
     end
@@ -99,7 +105,7 @@ if first_good > -0.5
       let valid = crossing
     end
   end
-  let t_wake_ns = 1e9*(read_edge + valid - next_edge - sleep_fall)
+  let t_wake_ns = 1e9*(valid - sleep_fall)
   if unmeasured > 0.5
     echo some measures failed and the figures are withheld
     print unmeasured
