@@ -53,12 +53,17 @@ xvret vcell pret vret vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u p
 .subckt hakea_supply vdd vret vss vddp vcell0 vcell1 vcell2 vcell3 vcell4 vcell5 vcell6 vcell7 vcell8 vcell9 vcell10 vcell11 vcell12 vcell13 vcell14 vcell15 boost0 boost1 boost2 boost3 boost4 boost5 boost6 boost7 boost8 boost9 boost10 boost11 boost12 boost13 boost14 boost15 sleep gate clamp ready_core ret clampv porb ready
 
 * RETENTION LATCH
-* ret = gate & sleep | ret & sleep. hold (low while ret is held) also sits in the set NAND's stack, so once
-* ret is held a floating gate input draws no current and can no longer act.
+* ret = gate & sleep | ret & (sleep | porb). Once set, ret holds until PORB has fallen, even where SLEEP
+* falls first, so vddp always passes the detector's falling trip and the logic wakes through its reset.
+* A release on SLEEP alone left vddp between 0.35 and 0.6 V with PORB high and CLK running.
+* hold (low while ret is held) also sits in the set NAND's stack, so once ret is held a floating gate
+* input draws no current and can no longer act.
 xhn1 hold ret hs vss sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
 xhn2 hs sleep vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+xhn3 hs porb vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
 xhp1 hold ret vdd vdd sg13_hv_pmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
-xhp2 hold sleep vdd vdd sg13_hv_pmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+xhp2 hold sleep hp vdd sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+xhp3 hp porb vdd vdd sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
 xsn1 setb gate ss1 vss sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
 xsn2 ss1 sleep ss2 vss sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
 xsn3 ss2 hold vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
