@@ -82,7 +82,8 @@ module hakea_ctrl #(
         end
       end
       GATED: begin
-        // SLEEP withdrawn after GATE but before vddp fell: no reset will come, so wake from here.
+        // SLEEP withdrawn as GATE rose, too soon for RET to set: no reset will come, so wake from here.
+        // Once RET has set, PORB resets the logic whatever this path has done.
         if (!sleep_s) begin
           state_next = REARM;
           count_next = 3'(REARM_CYCLES - 1);
