@@ -1,4 +1,4 @@
-// Sequencer cases of hakea_ctrl with the supply's RET and PORB: wake from reset, the last read before a power-down and SLEEP withdrawn at every cycle of a power-down.
+// Sequencer cases of hakea_ctrl, with PORB from a model of the supply's RET latch and vddp detector.
 `timescale 1ns / 1ps
 
 module hakea_ctrl_tb;
