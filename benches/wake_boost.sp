@@ -99,7 +99,7 @@ rvddp vddp 0 24k
 
 * RETENTION STATE AT THE START
 * The operating point fails at -40 C, so the run starts from the retention state with uic.
-.ic v(ret)={vdd} v(xsup.hold)=0 v(xsup.setb)={vdd} v(xsup.retb)=0 v(xsup.hdrg)={vdd} v(vddp)=0
+.ic v(ret)={vdd} v(xsup.hold)=0 v(xsup.hp)={vdd} v(xsup.setb)={vdd} v(xsup.retb)=0 v(xsup.hdrg)={vdd} v(vddp)=0
 + v(xsup.bad)={vdd} v(xsup.good)=0 v(xsup.settle)=0 v(xsup.porbn)={vdd} v(porb)=0 v(xsup.block)={vdd}
 + v(xsup.clampn)=0 v(clampv)={vdd} v(ready)=0 v(vret)={vret} v(vret_source)={vret} v(sleep)={vdd}
 + v(vcell0)={vret} v(vcell1)={vret} v(vcell2)={vret} v(vcell3)={vret} v(vcell4)={vret} v(vcell5)={vret} v(vcell6)={vret} v(vcell7)={vret} v(vcell8)={vret} v(vcell9)={vret} v(vcell10)={vret} v(vcell11)={vret} v(vcell12)={vret} v(vcell13)={vret} v(vcell14)={vret} v(vcell15)={vret}
