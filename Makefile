@@ -75,7 +75,7 @@ modes: all
 	signoff sim signoff/extra/modes.toml sleep_withdrawn --corner typical,slow -j 2 --out build/modes/sleep_withdrawn
 	for skew in 1.5n 20n 60n; do \
 	  signoff sim signoff/extra/modes.toml sleep_withdrawn --corner typical --at skew=$$skew --out build/modes/sleep_withdrawn-$$skew || exit 1; done
-	for skew in 70n 90n 110n 143n; do \
+	for skew in 70n 90n 110n 122n 143n; do \
 	  signoff sim signoff/extra/modes.toml sleep_withdrawn --corner slow --at skew=$$skew --out build/modes/sleep_withdrawn-slow-$$skew || exit 1; done
 	signoff sim signoff/extra/modes.toml vret_alternating --corner fast --out build/modes/vret_alternating
 
