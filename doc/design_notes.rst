@@ -1,86 +1,558 @@
 Design notes
 ============
 
-Failures met while building the first cut, each with its cause and the fix. Figures name the bench and corner that
-showed them.
+Figures name the bench, corner and run folder that gave them. The datasheet holds every row at every corner from the
+last signoff run (Rows of the specification, Rows of the design), and the open items (``signoff/pending``) hold the
+best figure and the attempts of every row that is still open.
+
+The design
+----------
 
 Cell and array
---------------
+~~~~~~~~~~~~~~
+
+The array is 16 rows of 16 cells, 32 words of 8 bits. The even word of a row takes the even columns and the odd word
+the odd ones, so every word has its own wordline and bit b of either word lies in column pair 2b and 2b + 1. Every row
+has its own cell supply, VCELL. ``cells/gen_array.py`` writes the array with estimated wire loads.
+
+Each half of the cell is a thick-oxide PMOS pull-up from the row's VCELL, with its n-well on VDD, and an LV NMOS
+access device to the bitline. There is no pull-down. Idle bitlines sit at ground, held by the predischarge while the
+periphery is up and by the clamps in retention, so the access device's off current holds the low node at ground
+against the far smaller off current of the pull-up above it. A row sits at VRET except while it is read. A read
+lifts the row's VCELL to VDD and raises the word's wordline to the underdrive level VWL, and the access device on the
+high node charges its bitline from ground. A write leaves the row at VRET, drives the wordline to VDDP and lifts the
+bitline on the side to be written high to VDDP.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Kind
+     - W/L (um)
+     - Set by
+   * - pull-up
+     - sg13_hv_pmos, n-well on VDD
+     - 1/0.8
+     - hold ratio at sf and 85 C, on current for the boosted read
+   * - access device
+     - sg13_lv_nmos
+     - 0.3/0.13
+     - retention leakage at ff and 85 C, read current at ss
+   * - wire loads
+     - cparasitic
+     - 8 fF a bitline, 10 fF a wordline, 10 fF a VCELL
+     - estimated runs across the array
+
+The pull-up keeps the on current of the first 0.5/0.45 um device (6.5 against 6.6 uA at 1.2 V) and leaks about a third
+as much, and the worst low node at sf is 26 mV in 200 samples (hold, sf). At the slow corner the kit's fixed 1e-15 S
+across every device lifts the low node above its 80 mV limit, and no pull-up or stack that was tried closes it without
+a cost at sf or fs (Failures and fixes, Retention, hold and write). The access devices carry most of the retention
+current (Failures and fixes, Retention budget).
+
+Supply block
+~~~~~~~~~~~~
+
+The supply block sits on VDD, which stays up in retention, and is built of thick-oxide devices but for a few lv
+devices in the row switches. While the macro is awake the header joins VDDP to VDD, the VDDP detector holds PORB high,
+the bleeder sinks the charge that boosted rows return into VRET, and each row switch holds its row at VRET until the
+decoder's boost input lifts it to VDD.
+
+A power-down ends with GATE and SLEEP high together, which sets the RET latch (ret = gate & sleep | ret & (sleep |
+porb)). RET turns the header off and the discharge device on, VDDP falls through the detector's falling trip, and
+PORB resets the logic. RET then holds until SLEEP and PORB are both low, so a power-down once started always ends
+with the logic in reset, even where SLEEP falls first. When SLEEP falls in retention RET clears, the header ramps
+VDDP, and PORB rises once VDDP has passed the detector's rising trip and the PORB delay has run. While RET is high or
+PORB is low, the always-on gates hold the clamps on (clampv = ret | !porb | clamp), cut every row switch's boost path
+(block = ret | !porb) and hold READY low (ready = ready_core & porb & !ret), whatever the logic's outputs do while VDDP
+ramps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Devices (W/L in um, thick oxide unless named lv)
+     - Set by
+   * - header
+     - PMOS 640/0.45 as 80 fingers of 8 um; gate driver PMOS 4/0.45 and NMOS 1.5/0.45
+     - drop at the periphery's current, off current in retention
+   * - VDDP decoupling
+     - four cap_cmim of 41 x 41 um, 10 pF
+     - charge of a clock edge of the logic
+   * - VDDP discharge
+     - NMOS 4/0.45, gate on RET
+     - fall of PORB after RET
+   * - VDDP detector
+     - Schmitt trigger of PMOS 2/0.45, 1/0.45 and 0.3/2 and NMOS 0.5/0.45, 0.5/0.45 and 1/0.45
+     - rising and falling trips
+   * - PORB delay
+     - PMOS 0.3/0.7 into a cap_cmim of 3 x 3 um
+     - PORB after VDDP is good
+   * - RET latch
+     - NAND gates of NMOS 0.6/0.45 and PMOS 0.3/0.45 to 1/0.45
+     - hold in the set stack, so a floating GATE draws no current once RET is held
+   * - row block, READY gate
+     - NAND2 of 1/0.45; NAND3 of NMOS 0.6/0.45 and PMOS 0.3/0.45 with an inverter of 0.6 and 1.5
+     - 16 row inverters; READY at VDD level into 10 fF
+   * - clamp driver
+     - NOR3 of PMOS 8/0.45 and NMOS 3/0.45, inverter of PMOS 40/0.45 and NMOS 24/0.45 in four fingers each
+     - about 2.1 pF on clampv at 1.08 V and -40 C
+   * - VRET bleeder
+     - NMOS 0.3/3, gate on VDDP
+     - charge that boosted rows return
+   * - row switch, one a row
+     - VDD switch PMOS 12/0.45 on pdd; VRET switch lv PMOS 1/0.13 on pret, n-well on VDD; lv NMOS 1/0.13 and
+       3/0.13 on boost and lv PMOS 3/0.13 on request, each under thick-oxide devices held on by block or blockb;
+       blockb inverter of PMOS 2/0.45 and NMOS 0.3/0.45 with a cap_cmim of 7 x 7 um
+     - boost edge at ss and -40 C, break-before-make
+
+With its 0.3/0.7 um pull-up the PORB delay is 4.8 to 18 ns over the corners (first cut). The 4/0.45 um discharge
+device brings PORB down 41 to 121 ns after RET over the five corners (supply, build/sim3-supply). It is on only in
+retention, so it costs nothing while the periphery is powered. The clamp driver raises clampv in 12.4 ns and
+releases it in 12.3 ns at slow (supply, slow). With lv devices on its rising edges the row switch takes BOOST to
+VDD - 80 mV in 1.60 ns at slow (one switch with 16 cells), and a boost returns 18.2 / 23.7 / 43.5 / 19.8 fC into VRET
+at slow / fs / fast / sf (standalone switch runs). The bleeder carries 3.14 uA at ff, 85 C and 1.32 V (supply, fast,
+build/modes/supply-fast). The detector's falling trip is low at cold (Failures and fixes, Supply block), and the row
+boost is part of the read_access miss (Failures and fixes, Read path, Row boost slow).
+
+Underdrive generator
+~~~~~~~~~~~~~~~~~~~~
+
+The generator runs on VDDP while GEN_EN is high and drives VWL, the level of every read wordline. A string of rppd
+resistors carries about 10 uA and sets sixteen taps at fixed fractions of VDDP, one unit of 3.2 kohm (32 mV at 1.2 V)
+a code. A tree of transmission gates takes the tap that TRIM[3:0] names to the gate of an LV PMOS source follower
+whose n-well is on VWL, so VWL sits one VSG above the tap and code 0 lands near the follower's own VSG. The follower's
+4.5 uA bias mirrors a 3 uA reference. A start-up charger adds about 40 uA while the follower carries less than a third
+of its bias, and a 2.5 pF MIM capacitor holds VWL while a wordline charges from it. With GEN_EN low the string's foot,
+the reference and the charger are cut and VWL is pulled to ground.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Devices (W/L in um)
+   * - tap string
+     - rppd 0.5 wide: 136.9 at the top, fifteen units of 5.95, 2.65 at the bottom; foot switch lv NMOS 2/0.13
+   * - tap select
+     - four levels of transmission gates, lv NMOS and PMOS 1/0.13
+   * - reference and bias
+     - diode lv PMOS 4/1 over rppd 0.5/453 (3 uA); bias lv PMOS 6/1 (4.5 uA)
+   * - follower
+     - lv PMOS 64/0.25 as eight fingers of 8 um
+   * - start-up charger
+     - NMOS mirror 3/1 and 1/1, threshold PMOS 0.7/1, charger PMOS 1/0.5
+   * - output
+     - cap_cmim of 41 x 41 um (2.5 pF), pull-down lv NMOS 1/0.13
+
+The follower at 64 um and 4.5 uA leaves a floor of 416 mV at fs and -40 C, and it is drawn as fingers of 8 um because
+a single wide device is modelled with a far higher threshold (Failures and fixes, Read window). With 1 um tap-select
+gates the top code settles in 76 ns at slow. The generator's start-up, droop and step are rows, and their figures are
+in the datasheet.
+
+Decoder, wordline drivers and sense timer
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The decoder runs on VDDP from the registered address and the rd and wr requests of the sequencer. The request gates
+take clampv as a third input, so no enable rises while the clamps are on. Predecode is one NOR from the registers,
+and each row's select and each word's parity settle before the delayed clock clkd, which rises once the registered
+address has settled (0.4 ns budget). From clkd, a read sends the boost to the addressed row's switch at once and
+raises the read wordline enable four delay stages later, so that VCELL is up first. A write raises the write wordline
+one stage after clkd and the write enable three stages after that. The addressed column's predischarge is released
+and its select raised from clkd until five stages after clkd falls. Every wordline enable is also gated by the
+buffered CLK, so at the falling edge every wordline falls first, then the boost, then the columns and SAE.
+
+Each word's driver takes the read level from VWL through an LV PMOS and, beside it, an LV NMOS that carries the first
+part of the rise at the low codes, where the PMOS, in a well on VDDP, has little overdrive. The NMOS's gate is raised
+to VDDP through a thick-oxide PMOS on clampv and released by clampv too, so the clamp only has to beat the PMOS. A
+write pulls the wordline to VDDP through a PMOS of its own. A thick-oxide clamp on clampv holds every wordline at
+ground while the clamps are on.
+
+The sense timer is a replica of the cell's read current. Eight access devices, drawn as in the cell with their gates
+on VWL, discharge a MIM capacitor from VDDP once the read wordline enable rises, and SAE fires when the node has fallen
+about half-way. The timer's precharge follows the column phase, so SAE falls with the columns, after the boost.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Devices (W/L in um)
+   * - delay stage
+     - two lv inverters of 0.3 and 0.6 at L 0.3 (to clkd), 0.25 (write and column taps) or 0.4 (read wordline, four
+       stages)
+   * - predecode
+     - NOR2 of NMOS 1 and PMOS 4
+   * - word enables
+     - NAND2 of NMOS 2 and PMOS 1.5 (read), 1 and 1 (write)
+   * - read pull-up
+     - lv PMOS 6/0.13 and lv NMOS 8/0.13 from VWL; the NMOS's gate from a thick-oxide PMOS 12/0.4 on clampv under an
+       lv PMOS 1.2/0.13, released by lv NMOS 0.3/0.13 and thick-oxide NMOS 0.3/0.45 on clampv
+   * - write pull-up
+     - lv PMOS 1.5/0.13 from VDDP
+   * - pull-down
+     - two lv NMOS 1/0.13 in series
+   * - clamp
+     - thick-oxide NMOS 32/0.45 on clampv, four fingers
+   * - sense timer
+     - eight lv NMOS 0.3/0.13 on VWL, enable lv NMOS 2/0.13, precharge lv PMOS 1/0.13, cap_cmim of 6 x 6 um
+
+With the 8 um NMOS the read wordline rises in 0.18 ns at typical and 0.49 ns at slow (code 3). The clamp at VGS
+1.08 V and sf holds a wordline at 73 mV against a write pull-up that is wrongly on and at 103 mV against the read PMOS
+at the top code, under 0.1 and 0.2 V. With the read wordline four stages behind the boost, VCELL is 137 mV below VDD
+at -40 C and 52 mV at 85 C when the wordline crosses half of VWL (critpath, slow, code 7), and 48 mV at fs. With the
+6 um timer cap the read path reads 200 samples at slow with no wrong read and no flip, 17.6 mV worst differential at
+SAE (readpath_mismatch, build/rpm-slow). With the precharge on the column phase, SAE falls 0.62 to 0.98 ns after the
+boost at the five corners (decoder, build/dec-\*).
+
+Column slice
+~~~~~~~~~~~~
+
+Each of the eight slices serves two columns, bit b of the even and of the odd word, and joins the addressed one to
+the sensed nodes sbl and sblb of its sense amplifier. Between accesses pdis holds every bitline at ground. An access
+releases the addressed column's predischarge and raises its select for the column phase. In a read the cell's current
+charges the bitline and the sensed node through the mux's NMOS. In a write WE turns on the drivers: a PMOS lifts the
+side to be written high to VDDP through the transmission gate and an NMOS holds the other side at ground. The sensed
+nodes are grounded while both columns are deselected, and in retention clampv holds every bitline at ground through
+thick-oxide clamps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Devices (W/L in um)
+   * - predischarge
+     - lv NMOS 0.3/0.13 on each bitline, gate pdis
+   * - retention clamps
+     - thick-oxide NMOS 0.3/0.45 on each bitline, gate clampv
+   * - 2:1 mux
+     - transmission gates of lv NMOS and PMOS 0.4/0.13, select inverters of 0.3 and 0.6
+   * - sensed-node reset
+     - lv NMOS 0.3/0.13 on sbl and sblb, from a NOR of csel0 and csel1
+   * - write driver
+     - lv PMOS 1/0.13 to VDDP and lv NMOS 0.5/0.13 to ground on each sensed node, from NAND2 gates of 0.6
+
+The slice and the sense amplifier are drawn at a column pitch of 3.2 um, estimated from the 4T cell, and the macro
+benches simulate both as extracted layouts (Failures and fixes, Column layout). The sensed node carries 25.03 fF with
+the drawn leaves against the read budget's 27 fF (sensecap, typical, build/sim-sensecap-a11).
+
+Sense amplifier
+~~~~~~~~~~~~~~~
+
+Each bit has a PMOS-input StrongARM on VDDP, with the sensed nodes, near ground during a read, on the gates of its
+pair. While SAE is low the tail is off and the reset devices hold outa, outb, mida and midb at ground, and a NOR latch
+keeps the last result on DOUT. SAE turns the tail on, the pair steers its current and the cross-coupled latch
+regenerates. outb wins when sbl is above sblb, and DOUT goes to 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Devices (W/L in um, all lv)
+   * - enable inverter
+     - NMOS 0.6/0.13, PMOS 1.2/0.13
+   * - tail
+     - PMOS 3/0.13
+   * - input pair
+     - PMOS 2/0.3 a side as two 1 um fingers, placed A B B A
+   * - latch
+     - PMOS 1/0.13, NMOS 0.6/0.13
+   * - reset
+     - NMOS 0.3/0.13 on outa, outb, mida and midb
+   * - output latch
+     - two NOR gates: set and reset NMOS 0.6/0.13, feedback NMOS 0.3/0.13, PMOS 0.8/0.13
+   * - output driver
+     - PMOS 1.6/0.13, NMOS 0.8/0.13, into 10 fF
+
+The drawn sense amplifier's decision time and SAE to DOUT are given with the leaves' own rows (Failures and fixes,
+Column layout), and its offset sigma at each corner with the model's results (Failures and fixes, Model and
+production trim).
+
+Sequencer
+~~~~~~~~~
+
+``hakea_ctrl`` holds the input registers, the access request and the power sequencer. It runs on VDDP, is mapped to
+the kit's standard cells, and is simulated as transistors in every whole-macro deck. PORB clears a two-stage reset
+synchronizer, and SLEEP enters a two-stage synchronizer of its own. A request is registered only while READY is high
+(ready_core): rd or wr follow CEN and WEN, and the address and data are loaded with them. The outputs are registered
+from the next state.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - gen_en, clamp, gate, ready_core
+     - Next state
+   * - WAKE (after reset)
+     - 1, 1, 0, 0
+     - ACTIVE after WAKE_CYCLES (3)
+   * - ACTIVE
+     - 1, 0, 0, 1
+     - DRAIN once SLEEP is synchronized high
+   * - DRAIN
+     - 1, 0, 0, 0
+     - PARK if SLEEP is still high, else ACTIVE
+   * - PARK
+     - 0, 1, 0, 0
+     - GATED if SLEEP is still high, else REARM
+   * - GATED
+     - 0, 1, 1, 0
+     - REARM once SLEEP is synchronized low; PORB resets the logic once RET has set
+   * - REARM
+     - 1, 1, 0, 0
+     - ACTIVE after REARM_CYCLES (5)
+
+A SLEEP that rises before edge 13 passes the synchronizer at edge 14, READY falls at edge 15, the generator is
+disabled at edge 16 and GATE rises at edge 17. After PORB rises the reset synchronizer releases at the second edge and
+WAKE counts three cycles. REARM counts five, because it re-enables the generator without a reset and the generator
+needs 100 ns to settle. CLK must run for 8 cycles after each edge of SLEEP. The wake-up time and the
+logic rows are in the datasheet, Rows of the specification.
+
+Read-path model and production trim
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model (``python3 -m model``, ``model/``) predicts the read at one corner from block benches that it runs itself
+under the signoff header and netlist, so that every parameter comes from the same corner as the figure that it is
+judged against. ``make model`` runs it at the five corners, and CI runs it as the command bench ``model`` for the row
+model_bitline.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Block bench (deck in the run folder)
+     - What the model takes from it
+   * - Generator
+     - ``levels``: sixteen generators at their operating point
+     - the wordline level of each code
+   * - Sense timer
+     - ``timers``: sixteen replica timers on those levels
+     - delay from the read wordline enable to SAE at each code
+   * - Decoder
+     - ``decoder``: the whole decoder with the wordline rail held at one code
+     - clock to wordline and clock to SAE
+   * - Access device
+     - ``access``: a half cell with its storage node held, over wordline, node and bitline
+     - the read current table
+   * - Pull-up
+     - ``pull_up``: a half cell over gate and node voltage
+     - the refill of the storage nodes
+   * - Boosted row
+     - ``boost``: the row switch lifting a row loaded as in the read-path deck, wordline low
+     - the cell supply and both storage nodes against time, and the low node's capacitance from a 0.2 uA
+       probe held for as long as the read develops
+   * - Column
+     - ``sensecap``: the project's bench
+     - the sensed node's capacitance, and the kick that the column select leaves on both sensed nodes
+   * - Mismatch
+     - ``mismatch``: 24 draws each of the half cell's read current, of one side of the StrongARM's pair, and of
+       the butterfly at every code's level (the corner's header with the kit's mismatch sections)
+     - sigma of the access device's threshold, the StrongARM's offset, and the read noise margin's mean and
+       sigma at each code
+   * - Retention
+     - ``hold``: a half cell in retention with its low node swept
+     - the leakage into the low node from the pull-up side and out through the access device
+   * - Comparison
+     - ``readpath``: the project's read-path deck at the die's code
+     - the transistors' differential at SAE, and SAE to output
+
+The equations are in ``model/equations.py``. The two storage nodes follow the boosted row's trajectories less the
+charge that the read takes out of them, the pull-ups give back the difference that the lower node voltage makes,
+and each bitline integrates its access device's current from where the column select left it. The access
+device's threshold shift acts as a shift of its wordline. The hold node is where the pull-up side's leakage
+meets the access device's, each written with the kit's 1e-15 S term beside its channel current. For every code
+the model gives the access time, the chance that the weakest access device reads wrong (its differential at SAE
+under the StrongARM's offset), the chance that a cell flips (read noise margin below zero), and the yield of a
+256-bit die that reads every bit through both access devices and flips none.
+
+``make trim`` runs the model at 27 C, 1.2 V and VRET 0.8 V for each process (the corners of
+``signoff/extra/trim.toml``), picks the code midway between the lowest code that reads within 5 ns with a 256-bit die
+yield of 99 % and the highest code that leaves every cell intact (a flip no likelier than a read margin 5 sigma under
+its mean, the specification's margin), and writes ``benches/trim_code.inc`` and ``tables/trim.csv``. Where the two
+edges cross, the lowest code that reads is taken, since the macro must read. It then runs the critical-path deck at
+the chosen codes at trim_tt, trim_ss and trim_ff. The die's codes are typical 6, slow 7, fast 6, sf 8 and fs 4, and
+every deck that needs a code takes its corner's from ``benches/trim_code.inc``. The model's error at each corner is
+the row model_bitline in the datasheet, and the trim's edges and confirmation runs are under Failures and fixes, Model
+and production trim.
+
+Flow
+~~~~
+
+``scripts/flow.sh`` places and routes ``hakea_ctrl`` in the kit's stock OpenROAD flow (platform ihp-sg13g2) and
+then times the routed block at the slow and the fast Liberty corner, one corner loaded at a time, with the flow's
+extracted parasitics and a 5 % derate. The flow starts from the mapped netlist of ``make rtl``, after the script
+has checked that it holds the same cells as the netlist that the transistor benches simulate, so the routed
+logic is the simulated logic plus the flow's clock tree, buffers and resizing. It works in the signoff run folder,
+or in ``build/flow`` when run by hand.
+
+The constraints are in ``flow/constraint.sdc``. CLK runs at 50 MHz, and every port budget counts from the CLK
+pin, because the decoder and the chip see CLK there and not through the block's tree.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ports
+     - Budget
+     - Reason
+   * - cen, wen, addr, din
+     - arrive at most 18 ns after CLK, held 0 ns
+     - registered on the next rising edge
+   * - addr_q, rd, wr
+     - settled 0.4 ns after CLK
+     - the decoder's delayed clock samples them
+   * - din_q
+     - settled 1.0 ns after CLK
+     - the write drivers take it with WE, 1.7 ns after CLK at slow (decoder bench)
+   * - gen_en, clamp, gate, ready_core
+     - settled 10 ns after CLK
+     - the supply block and the generator respond within the clock's high phase
+   * - sleep, porb
+     - 2 ns to the first synchronizer stage, no hold check
+     - asynchronous, each enters a two-stage synchronizer
+
+Settings that mattered:
+
+- ``CORNERS = slow fast`` with ``HOLD_SLACK_MARGIN`` and ``SETUP_SLACK_MARGIN`` of 50 ps, so that the repair
+  sees both corners.
+- ``SKIP_CTS_REPAIR_TIMING`` with ``flow/post_cts.tcl``, which reads the constraints again with the clock
+  propagated before the repair, so that the output budgets include the tree.
+- Clusters of at most 8 sinks (Liberty's fanout limit), a buffer distance of 100 um, Metal1 to Metal5 tracks on
+  the cells' 0.48 by 0.42 um grid and a global-routing layer adjustment of 0.3.
+- Fill without decap cells, and a fixed router seed.
+
+Whole-macro benches, the supply model and simulation time
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The whole-macro decks are hand-written testbenches on a shared include (``benches/macro.inc``) that models the chip's
+supply. VDD comes through 0.2 ohm with 200 pF of decoupling beside the macro, and VRET from a regulator that only
+sources, with 100 pF at its output. The trim pins are driven at the corner's code from ``benches/trim_code.inc``
+through 1 kohm, and DOUT and READY each carry 10 fF. Every other pin is driven through 200 ohm of its own from a
+grounded source with 0.1 ns edges, and pins that carry the same waveform share the source. The logic is the mapped
+netlist as transistors, and the column slice and sense amplifier are their extracted layouts. Every deck runs with
+gear, KLU and trtol 2 and caps the step at 200 ps. The pattern and vret_alternating cap it at 100 ps at the fast
+corner, and sleep_withdrawn for skews above 10 ns. Reads are checked in the control section, where every sample starts
+at -1 and a run with an unmeasured sample withholds its figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - What it runs
+   * - pattern
+     - power-up, then two passes of the checkerboard and its inverse over the 32 words, 3.1 us. Each pass writes
+       every word, reads them back and reads the first eight again. Words go in the order 0 1 3 2 4 5 7 6 (1 0 2 3 5
+       4 in the inverse pass), so every read flips every output bit, and DOUT is checked at the read's edge and 0.9
+       of a period after it
+   * - access
+     - clock to valid output on reads that flip every bit
+   * - wakeup
+     - release of SLEEP to the first correct read, reads requested every cycle
+   * - read_power
+     - supply power for alternating reads at 50 MHz
+   * - retention
+     - VDD and VRET current with the periphery gated and the clock stopped, after every word is written
+   * - clock_stopped, sleep_withdrawn, vret_alternating
+     - the mode changes of the design review, outside CI (``make modes``, Failures and fixes, Mode changes)
+
+A step limit of 200 ps carries the power-up at all five corners and trtol 2 the sense enable, but for the fast corner,
+where the pattern needed 100 ps. The pattern is the longest run. The cost of each lever is in the table under Failures
+and fixes, Simulation time and transient stops, and the time of a whole CI run under Clean-clone CI with the model,
+the trim and the flow.
+
+Failures and fixes
+------------------
+
+Each note gives the failure, its cause, the fix and the run, in the order in which the failures were met. Where a later
+change replaced a fix, the note says what it became.
+
+Cell and array
+~~~~~~~~~~~~~~
 
 - **Low node above 80 mV at sf with a 0.5/0.45 pull-up.** The hold bench (sf, 200 samples) found 2 low nodes above
   the limit, 108 mV worst, because the pull-up's off current at sf and 85 C came within a factor of a few of the access
-  device's. The pull-up is now 1.0/0.8, which keeps its on current (6.5 against 6.6 uA at 1.2 V) and leaks about a
-  third as much. Worst case 26 mV in 200 samples at sf.
+  device's. The pull-up is now 1.0/0.8, and its figures at sf are under The design, Cell and array.
 - **Low node above 80 mV at the slow corner.** At -40 C the access device's off current at 50 mV is about 0.3 fA, less
   than the fixed 1e-15 S drain-source conductance that the kit's PSP103 build adds to every device (its ``GMIN``
   define, untouched by ``.option gmin``). The pull-up's share of it, about 0.7 fA from VCELL, lifts the low node to 106
   to 216 mV (hold, slow, 5 samples). A wider or longer access device would break the retention-leakage row at ff. Not
-  fixed; the row stays open with this analysis.
+  fixed; the row stays open with this analysis, and the attempts are under Retention, hold and write.
 - **Butterfly collapsed at code 8.** At 0.69 V on the wordline the 0.3/0.13 access device outdrives the pull-up about
   ten times with grounded bitlines, so the read noise margin was about zero at every corner (read_margin, typical, 200
-  samples, mean -14 mV). The typical code is now 3 (0.53 V), which gives 80 mV at SAE in 2 ns (readpath, typical).
+  samples, mean -14 mV). The typical code became 3 (0.53 V), which gave 80 mV at SAE in 2 ns (readpath, typical).
+  The typical code is now 6, set by make trim (The design, Read-path model and production trim).
 
 Supply block
-------------
+~~~~~~~~~~~~
 
 - **Boost too slow.** Three HV gates in series, each with a slow HV PMOS rising edge, gave 1.7 ns from BOOST to 90 % of
   VCELL. BOOST now enters a 3-input NAND that drives the VDD switch's gate, with a wider VRET-switch pull-up and a
-  10 um switch: 1.1 ns at typical and 2.0 ns at slow, still over the 0.5 ns budget.
-- **PORB 38 ns after VDDP was good.** The 0.3/4 delay pull-up was too weak. With 0.3/0.7 the delay is 4.8 to 18 ns
-  over the corners.
+  10 um switch: 1.1 ns at typical and 2.0 ns at slow, still over the 0.5 ns budget. The switch later became 12 um
+  with lv devices on its rising edges and the pret interlock (Read window, Boost too slow, and the wordline rose
+  before the row was boosted, and No break-before-make with pret lifted from boost).
+- **PORB 38 ns after VDDP was good.** The 0.3/4 delay pull-up was too weak. It is now 0.3/0.7, and the delay is
+  under The design, Supply block.
 - **PORB's falling trip is low at cold.** The VDDP detector trips at 0.32 V falling at -40 C (0.64 V at the other
-  end), so a dip of VDDP to 0.5 V at cold would not reset the logic. Not fixed.
+  end), so a dip of VDDP to 0.5 V at cold would not reset the logic. Not fixed. RET now holds until PORB has fallen,
+  so a power-down always takes VDDP below the trip, but a dip while the macro is awake is still missed at cold.
 - **Operating point failed at -40 C in the supply bench,** so RET never set and VDDP was up from the start. The bench
   now starts from a full retention state given by ``.ic`` with ``uic``.
 - **Hold bench kicked at the first step with ``uic``.** The low node jumped to 0.58 V and never recovered at cold. The
   hold bench now takes a normal operating point with ``.ic``.
 
 Generator and decoder
----------------------
+~~~~~~~~~~~~~~~~~~~~~
 
 - **Generator droop of 19.9 mV with 1.5 pF.** The wordline with its driver's junctions and gate coupling is 45 to
-  55 fF, not 36 fF. The cap_cmim is now 2.5 pF: 6 to 9 mV over the corners (wlgen).
+  55 fF, not 36 fF. The cap_cmim is now 2.5 pF: 6 to 9 mV over the corners (wlgen). The present generator's droop
+  is the row wlgen_droop (the datasheet, Rows of the specification).
 - **Generator settling of 150 to 200 ns on the bias alone.** A start-up charger of about 40 uA now stays on while the
   follower carries less than a third of its bias, sensed through an NMOS mirror: 17 to 36 ns (wlgen, five corners).
+  The start-up grew with the wider follower (Read window, Generator floor above the disturb edge at fs), and the
+  present figures are the row wlgen_startup (the datasheet, Rows of the specification).
 - **Top code settling in 139 ns at slow.** The 0.3 um pass gates of the tap tree are weak at mid-rail. At 1 um the top
-  code settles in 76 ns.
+  code settles in the time given under The design, Underdrive generator.
 - **Wordline rise of 0.74 ns at typical.** The read PMOS sits in a well on VDDP, so its body effect leaves little
-  overdrive at the low codes. An 8 um NMOS pass device beside it gives 0.18 ns at typical and 0.49 ns at slow (code 3).
+  overdrive at the low codes. An 8 um NMOS pass device now sits beside it, and the rise is under The design,
+  Decoder, wordline drivers and sense timer.
 - **A wrongly-on read path held the wordline at 0.56 V against the clamp at sf.** The NMOS pass device outdrove the
-  3 um clamp. CLAMPV now also turns off the NMOS's gate, and the clamp is 4 um.
+  3 um clamp. CLAMPV now also turns off the NMOS's gate, and the clamp became 4 um. It is now a 32 um thick-oxide
+  device (Retention, hold and write, Thin gates at VDD through retention).
 - **First decoder far too slow** (boost 1.59 ns, SAE 5.4 ns at typical). The 0.5 um timer stages and the gate depth
   were to blame. Predecode is now one gate from the registers, row and parity are decoded before the clock, and the
-  delay chains were retuned: boost 1.05 ns and SAE 3.9 ns at slow (decoder).
+  delay chains were retuned: boost 1.05 ns and SAE 3.9 ns at slow (decoder). SAE now comes from the replica timer
+  (Read window, Fixed sense delay stretched 0.85 ns from -40 to 85 C).
 - **Spurious boost when CLAMPV fell with CLK high and RD high.** The decoder bench now releases CLAMPV with CLK low.
   In the macro CLAMP falls just after a rising edge, with CLK high, but RD and WR are low on that edge because a
   request is only registered once READY is high. Not yet shown in a whole-macro run.
 
 Read path
----------
+~~~~~~~~~
 
 - **Read margin spread.** At 200 samples sigma of the margin is 24 to 40 mV, so sigma/mean is 0.28 at slow and 2.1 at
   fs with one code. A wider pull-up raised the nominal margin at fs (58 to 127 mV at 0.55 V with 1 um) but costs hold
-  ratio. Not fixed; per-corner codes and a generator that does not rise at cold come first.
+  ratio. Not fixed here. Per-corner codes followed, first from the read-window map and now from make trim, and the
+  generator's floor was lowered (Read window); the row is still open (``signoff/pending``).
 - **The generator's level rises at cold** (code 4: 0.560 V at typical, 0.619 V at slow, 0.599 V at fs). It helps the
-  slow read and hurts fs. Not fixed.
-- **Row boost slow.** VCELL reaches 90 % 1.1 ns after BOOST at typical and 2.0 ns at slow against 0.5 ns, because every
-  gate of the row switch is thick-oxide on VDD. Not fixed; it is part of the read_access miss.
+  slow read and hurts fs. Not fixed, and the wider follower made the spread larger (Read window, Generator floor
+  above the disturb edge at fs).
+- **Row boost slow.** The rise of VCELL given under Supply block, Boost too slow, misses its 0.5 ns because every
+  gate of the row switch is thick-oxide on VDD. It is part of the read_access miss. lv devices on the rising edges
+  came later (Read window, Boost too slow, and the wordline rose before the row was boosted).
 - **SAE to DOUT 0.8 to 0.9 ns at slow** against 0.7 ns. The StrongARM takes about 350 ps to resolve 40 mV at -40 C.
-  Wider latch and output devices gained 30 ps only.
+  Wider latch and output devices gained 30 ps only. The drawn sense amplifier's figure is under Column layout.
 - **Kickback.** SAE lifts both sensed nodes by about 170 mV in common mode at slow. The differential is kept (43 to
   44 mV, readpath).
 
 Whole macro and benches
------------------------
+~~~~~~~~~~~~~~~~~~~~~~~
 
 - **Retention current of a half-initialized array.** The first retention run wrote only two words and gave 881 pA per
   bit, most of it through the cells' n-wells. A cell that was never written starts with both nodes at ground and,
   with no mismatch, settles half-way (both nodes near 0.78 V) with both pull-ups on. Initial conditions at time zero
   do not help, because the high node discharges into VCELL while VRET ramps. The bench now writes every word before
-  SLEEP, and gives 617 pA per bit (fast).
+  SLEEP, and gives 617 pA per bit (fast). The thick-oxide clamps and the stronger VDDP discharge device changed
+  the figure since (Retention budget).
 - **Retention current over budget.** Of the 158 nA at fast, about 95 nA is the access devices' off current and about
   45 nA is gate leakage of the LV clamp devices, whose gates sit at VDD in retention (about 0.37 nA per um of width at
-  ff and 85 C). Thick-oxide clamps are the planned fix.
+  ff and 85 C). Thick-oxide clamps were the fix (Retention, hold and write, Thin gates at VDD through retention),
+  and the row is now met (the datasheet, Rows of the specification).
 - **Co-simulated logic made the pattern slower.** ngspice cuts the truncation tolerance from 7 to 1 whenever XSPICE
   devices are present, which more than doubled the time points, and the co-simulated pattern also stopped with
   "timestep too small" at the slow corner. The pattern keeps the logic as transistors. A second try with trtol set
@@ -89,12 +561,14 @@ Whole macro and benches
   about 6 us, so one Newton iteration takes some 26 ms. The 2.8 us pattern at typical ran for 70 minutes with four
   other runs beside it, and 67 minutes at slow in CI, far past the 15 minutes that the plan allowed. The bench has a
   120-minute allowance, and one CI run took 70 minutes and 6.7 CPU-hours. The next section has what was measured
-  since.
+  since. The pattern now runs 3.1 us, with the first eight words of each pass read twice (The design, Whole-macro
+  benches, the supply model and simulation time).
 - **"Timestep too small" at fs and fast.** The pattern stops 964 ns in at fs and 2343 ns in at fast, during the
   reads, with the trouble at node vdd. The cause and the cure are in the next section.
 - **Whole-macro transient at 4.5 minutes per 40 ns.** ngspice caps the internal step at TSTEP when no TMAX is given,
   and the decks asked for 20 ps. With a 100 to 200 ps cap the step follows the truncation error, and the first 40 ns
-  took 41 s.
+  took 41 s. The decks now cap the step at 200 ps, and at 100 ps where a stop called for it (The design,
+  Whole-macro benches, the supply model and simulation time).
 - **A failed measure read as a pass.** A ``meas`` that fails in a control section keeps the vector's old value, so a
   deck whose samples fell outside the run still printed ``read_errors = 0``. Every sample now starts at -1, is counted
   if it stays there, and the figures are withheld when any measure failed.
@@ -103,14 +577,11 @@ Whole macro and benches
   written by ``scripts/netlist_spice.py`` in the kit's SPICE order instead.
 
 Simulation time and transient stops
------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The whole-macro decks are hand-written testbenches on a shared include (``benches/macro.inc``) that models the
-chip's supply: VDD through 0.2 ohm with 200 pF of decoupling beside the macro, and VRET from a regulator that only
-sources. Clock and address are pulse sources, and the reads are checked by a loop in the control section.
-
-Each lever was measured on the first 460 ns of the pattern at typical (power-up and 13 writes), one ngspice thread
-each, side by side with other runs on the same machine. Time points and Newton iterations do not depend on the
+The decks and their supply model are described under The design, Whole-macro benches, the supply model and simulation
+time. Each lever was measured on the first 460 ns of the pattern at typical (power-up and 13 writes), one ngspice
+thread each, side by side with other runs on the same machine. Time points and Newton iterations do not depend on the
 load of the machine; the CPU seconds carry a few per cent of spread.
 
 .. list-table::
@@ -196,7 +667,8 @@ cut's cost, and the 15-minute aim for a whole-macro run is not met.
   the table shows (TMAX 1 ns, trtol 7) roughly halve the cost but stop the runs at the events below. With the
   timer change and the fast corner's 100 ps cap, ``.ci/run`` on a clean clone with an empty HOME on this
   machine (8 cores) took 81 minutes wall (4856 s) and 8.6 CPU-hours (515 minutes user and 1.2 minutes system
-  time in its children), the five patterns running side by side for most of it.
+  time in its children), the five patterns running side by side for most of it. The latest clean-clone run is
+  under Clean-clone CI with the model, the trim and the flow.
 - **"Timestep too small" is a Newton divergence on a long step into an event.** The stops came at two kinds of
   event: the periphery supply ramping through 0.2 to 0.6 V at power-up, when the decoder's delay chains and the
   registers come alive in weak inversion, and the sense enable, when the StrongARMs regenerate. Bisecting the
@@ -212,18 +684,17 @@ cut's cost, and the 15-minute aim for a whole-macro run is not met.
   fs), and trtol 2 carries the sense enable, where the pattern stopped 924 to 965 ns in at slow and sf and
   2163 to 2604 ns in at fast and typical with trtol 7. reltol 1e-4, the kit's advice, also works and costs
   1.9 times as much.
-- **The fast corner stopped again after the sense timer's change.** With the timer's precharge on the column
-  phase (Corner crossings, decoder_read_order) the pattern at fast stopped with "timestep too small" 3.6 ns
-  after the clock edge of the read of word 31 (1463.6 ns), at the sense enable, where the same deck had run
-  through at fast in CI before the change; typical, slow, sf and fs ran through with 0 bit errors
-  (build/fin/pattern-*). Five copies of the stopped run at fast, one thread each with four others beside
-  them: rshunt 1e12 stopped later (2583.6 ns, 40,506 points, 3883 s); the Sparse solver ran through with 0
-  bit errors (44,141 points, 4838 s); KLU with TMAX 100 ps ran through with 0 bit errors (54,543 points,
-  4715 s). The pattern deck now caps the step at 100 ps at the fast corner only (proc 2), where the step
-  limit is the tighter setting; it takes about 1.2 times the points of a 200 ps run (the rshunt copy had 40,506
-  points by 2583.6 ns). The other corners keep 200 ps, with which they ran through. trtol 1 with 200 ps also ran through with 0 bit errors (55,908
-  points, 5131 s); a sixth copy with reltol 1e-4 was stopped unfinished after 86 CPU-minutes to free the
-  cores.
+- **The fast corner stopped again after the sense timer's change.** With the timer's precharge on the column phase
+  (Corner crossings, decoder_read_order) the pattern at fast stopped with "timestep too small" 3.6 ns after the clock
+  edge of the read of word 31 (1463.6 ns), at the sense enable, where the same deck had run through at fast in CI
+  before the change; typical, slow, sf and fs ran through with 0 bit errors (build/fin/pattern-\*). Five copies of the
+  stopped run at fast, one thread each with four others beside them: rshunt 1e12 stopped later (2583.6 ns, 40,506
+  points, 3883 s); the Sparse solver ran through with 0 bit errors (44,141 points, 4838 s); KLU with TMAX 100 ps ran
+  through with 0 bit errors (54,543 points, 4715 s). The pattern deck now caps the step at 100 ps at the fast corner
+  only (proc 2), where the step limit is the tighter setting; it takes about 1.2 times the points of a 200 ps run (the
+  rshunt copy had 40,506 points by 2583.6 ns). The other corners keep 200 ps, with which they ran through. trtol 1
+  with 200 ps also ran through with 0 bit errors (55,908 points, 5131 s); a sixth copy with reltol 1e-4 was stopped
+  unfinished after 86 CPU-minutes to free the cores.
 - **A controlled source in the stimulus slowed the run more than ten times.** With one E or B element driving
   the eight DIN pins, 20 ns of the power-up took over 100 s against 14 s, and a voltage source in series with
   another made KLU stop 16 ps in, where Sparse ran through. Every pin is now driven from a grounded source.
@@ -234,12 +705,11 @@ cut's cost, and the 15-minute aim for a whole-macro run is not met.
   point count fell by 8 %; the decoupling did not on its own end the stops.
 - **PORB fell late once VDDP had its decoupling.** The 0.5/1 um discharge device took more than 250 ns after RET
   to bring the 10 pF of VDDP below the detector's falling trip at slow and fs, past the supply bench's window
-  (block benches at the crossings, slow_cold_high; supply, slow and fs). At 4/0.45 um PORB falls 41 to 121 ns
-  after RET over the five corners (supply, build/sim3-supply). It is on only in retention, so it costs nothing
-  while the periphery is powered.
+  (block benches at the crossings, slow_cold_high; supply, slow and fs). The device is now 4/0.45 um, and its
+  figures are under The design, Supply block.
 
 Corner crossings
-----------------
+~~~~~~~~~~~~~~~~
 
 The block benches ran once, outside CI, at the crossings of the specification's ranges that the locked corners do
 not reach (``make crossings``, ``signoff/extra/crossings.toml`` and ``column_crossings.toml``, without mismatch, the
@@ -316,13 +786,13 @@ except the two drawn leaves' rows, which are extracted. The supply row was rerun
      - 0.310
      - 0.178
 
-- **decoder_read_order at ff and 85 C.** At both fast crossings SAE fell 0.10 ns before the row boost did
-  (90.76 against 90.87 ns in the decoder bench), where the row wants it after. The same miss came at typical, fast
-  and sf on the locked corners in CI, by 0.02 to 0.09 ns. The sense timer's precharge followed the read wordline
-  enable, so the timer reset, and SAE fell, as soon as the wordline closed. The precharge now follows the column
-  phase, and SAE falls with the columns: 0.62 to 0.98 ns after the boost at the five corners (decoder,
-  build/dec-*) and 0.61 and 0.80 ns after it at the two fast crossings (decoder, build/crossings2), so the row is
-  met at every corner and crossing. The table keeps the figures from before the change.
+- **decoder_read_order at ff and 85 C.** At both fast crossings SAE fell 0.10 ns before the row boost did (90.76
+  against 90.87 ns in the decoder bench), where the row wants it after. The same miss came at typical, fast and sf on
+  the locked corners in CI, by 0.02 to 0.09 ns. The sense timer's precharge followed the read wordline enable, so the
+  timer reset, and SAE fell, as soon as the wordline closed. The precharge now follows the column phase, and SAE falls
+  with the columns, after the boost at the five corners (figures under The design, Decoder, wordline drivers and sense
+  timer) and 0.61 and 0.80 ns after it at the two fast crossings (decoder, build/crossings2), so the row is met at
+  every corner and crossing. The table keeps the figures from before the change.
 - **Hold at cold.** Both slow crossings repeat the slow corner's hold miss (the kit model's 1e-15 S floor at
   -40 C); nothing new.
 - **A write at VRET 0.75 V and -40 C leaves the written high node low.** At slow_passives_low, and at the locked
@@ -334,7 +804,7 @@ except the two drawn leaves' rows, which are extracted. The supply row was rerun
   slow_cold_high and slow_passives_low (see Simulation time and transient stops).
 
 Column layout
--------------
+~~~~~~~~~~~~~
 
 The column slice (``hakea_colslice``) and the sense amplifier (``hakea_sense``) are drawn by
 ``layout/draw_column.py`` with gdstk. ``hakea_column`` places the sense amplifier under the slice, so ``sbl`` and
@@ -386,7 +856,7 @@ leaves and on the column. The slice is 6.40 by 30.59 um and the sense amplifier 
 *Sensed node.* With a 1 uA current into ``sbl`` and the slope taken between 3.6 and 4.6 ns, the sensecap circuit
 gives 25.0 fF with the drawn leaves against 20.2 fF with their schematics (typical, one run each,
 build/sim-sensecap-compact and build/sim-sensecap-schematic), against the read budget's 27 fF. The first layout gave
-29.1 fF. With the present sense amplifier it is 25.03 fF (build/sim-sensecap-a11). In the extracted slice ``sbl``
+29.1 fF. The figure with the present sense amplifier is under The design, Column slice. In the extracted slice ``sbl``
 carries 4.7 fF of wiring and ``bl0`` 1.7 fF, counting the 0.5 fF between them once. About 0.6 fF of ``sbl`` is
 coupling to ``sblb`` and 0.5 fF to the other column's bitline, where ``sbl`` runs between the two bitlines of its
 mux.
@@ -464,20 +934,20 @@ Failures met while drawing:
   figures above take the slope between 3.6 and 4.6 ns in a copy of the bench.
 
 Retention, hold and write
--------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~
 
 - **Thin gates at VDD through retention.** The wordline driver's clamp (4 um), its series read pull-up (1.2 um) and
   the read-release NMOS (0.3 um) were thin oxide on clampv, which sits at VDD through retention while vddp is off.
-  Together with the slices' bitline clamps this was about 45 nA of the 158 nA at fast. All three are thick oxide now.
-  A thick-oxide clamp at VGS 1.08 V and sf needs 32 um to hold a wordline under 0.1 V against a write pull-up that is
-  wrongly on (73 mV) and under 0.2 V against the read PMOS at the top code (103 mV), against 4 um of thin oxide.
+  Together with the slices' bitline clamps this was the 45 nA of Whole macro and benches, Retention current over
+  budget. All three are thick oxide now. A thick-oxide clamp at VGS 1.08 V and sf needs 32 um against 4 um of thin
+  oxide, and its figures are under The design, Decoder, wordline drivers and sense timer.
   The series PMOS is 12 um at the shortest thick-oxide length (0.4 um), so that rd rises as fast as before at ss and
   -40 C. The cost is a read wordline that reaches 90 % of vwl 129 ps later at slow (decoder bench, t_wl from
   82.108 to 82.237 ns) and a write wordline 80 ps later. The decoder rows stay met at the five corners.
 - **Clamps released late at slow.** The new clamp gates put about 2.1 pF on clampv (64 fF a wordline driver). With
   the old 3 um driver clampv rose 52 ns after clamp at slow, past the cycle before ret sets, so wake_clamps_held
-  read 0.43 V (supply bench, slow). The clampv inverter is now 40 um and 24 um with a wider predriver: clampv rises
-  in 12.4 ns and releases in 12.3 ns at slow, and the supply rows are met at the five corners. Note that a thick-oxide
+  read 0.43 V (supply bench, slow). The clampv inverter is now 40 um and 24 um with a wider predriver (its times
+  are under The design, Supply block), and the supply rows are met at the five corners. Note that a thick-oxide
   PMOS has little overdrive at 1.08 V and -40 C, so this driver is large for its load.
 - **hold_low_node not judged at typical.** The hold bench printed 0.104 mV at typical (200 samples), which signoff
   took for a missing unit prefix. The waveform of the worst sample (86) falls from its 80 mV start to 0.177 mV in
@@ -535,13 +1005,16 @@ Retention, hold and write
 - **Retention deck stops with "timestep too small" at node vdd.** At fast the generated retention deck stopped 11.4
   ns into the power-up on the commit before the clamp change, and 999.2 ns in after it, at the moment PORB falls
   as vddp decays through the detector's trip (0.59 V). A copy of the deck with ``reltol=1e-4`` beside
-  ``method=gear`` ran to the end. The deck belongs to the generator script, so the option is left to it.
+  ``method=gear`` ran to the end. The deck belonged to the generator script, so the option was left to it. The
+  whole-macro decks have since become hand-written on the shared supply model, with gear, KLU, trtol 2 and a step
+  cap (The design, Whole-macro benches, the supply model and simulation time).
 
 Retention budget
-----------------
+~~~~~~~~~~~~~~~~
 
-The committed retention bench, with the stronger VDDP discharge device, gives 443.8 pA per bit at fast: 99.1 nA
-from VRET and 14.5 nA from VDD (retention, fast, build/ret-fast). Its per-block lines read: array 102.3 nA, the row
+The committed retention bench, with the stronger VDDP discharge device, gives the row's figure at fast (the
+datasheet, Rows of the specification) from 99.1 nA out of VRET and 14.5 nA out of VDD (retention, fast,
+build/ret-fast). Its per-block lines read: array 102.3 nA, the row
 switches 99.5 nA from VRET and 1.6 nA from VDD, header 5.8 nA, clampv driver 1.7 nA, the supply block's own gates
 3.8 nA, and 3.5 nA from the trim pins at code 5. The discharge device now holds VDDP at 0.08 mV and carries 86.6 nA
 to ground (11 nA with the 0.5/1 um device). Only the pins deliver current, so this is part of the pins' total, not
@@ -593,11 +1066,12 @@ delivers 0.1 nA. The remaining thin gates on VDD-level nets in retention are tho
 inputs on clampv (3.6 um). The next lever for the stretch row is the access device itself, 388 pA a bit.
 
 Read window
------------
+~~~~~~~~~~~
 
 The read is timed by a replica of the cell's read current, the row boost keeps its break-before-make with lv
-devices on its rising edges, and the die's code per process comes from a map of the read window on the
-critical-path deck (``make window``, ``tables/window.txt``). Figures below are schematic.
+devices on its rising edges, and the die's code per process came from a map of the read window on the
+critical-path deck (``make window``, ``tables/window.txt``). The codes now come from make trim (The design, Read-path
+model and production trim). Figures below are schematic.
 
 - **Critical-path deck hung in its operating point.** With the default Sparse solver, gmin stepping of the
   1,764-device deck ran for minutes. KLU finds it in 7 s. The deck also draws only the two read rows of the
@@ -608,36 +1082,38 @@ critical-path deck (``make window``, ``tables/window.txt``). Figures below are s
 - **Timestep too small at node vdd in the critical-path deck.** With the 0.2 ohm pin alone one run of 32
   stopped (slow, code 5, -40 C). A 100 pF pin decoupling and the 640 um header drawn as 40 fingers of 16 um
   still left 2 of 32 (typical, codes 4 and 12, 85 C), and an ideal VDD moved the trouble to vddp. reltol
-  1e-4, which the kit's notes advise, ran them through. The header in hakea_supply is one 640 um device, and
-  the whole-macro benches stop the same way at fs and fast; fingers and reltol are worth trying there.
+  1e-4, which the kit's notes advise, ran them through. The header in hakea_supply was one 640 um device, and
+  the whole-macro benches stopped the same way at fs and fast. The header is now 80 fingers of 8 um, and the
+  whole-macro stops were cured by the step cap and trtol 2 (Simulation time and transient stops).
 - **Fixed sense delay stretched 0.85 ns from -40 to 85 C** (critpath, slow, code 3: SAE 4.14 and 4.99 ns
   after the clock), while the cell's current hardly changed. The seven long-channel stages are replaced by a
   replica timer: eight access devices on vwl discharge a cap_cmim from vddp. SAE then moved by 0.03 ns between
-  -40 and 85 C (3 um cap).
+  -40 and 85 C (3 um cap). The cap is now 6 um (Wrong reads under mismatch with a 22 mV swing, below).
 - **Boost too slow, and the wordline rose before the row was boosted.** The hv PMOS gives 5.5 uA/um at ss,
   -40 C and 1.08 V against 126 uA/um for the lv PMOS. The pull-downs of request and pdd and the pull-up of
   pret are now lv devices in series with hv devices held on by block and blockb while awake. BOOST to
-  VDD - 80 mV went from 2.10 to 1.60 ns (one switch with 16 cells, slow), and from 1.52 / 0.96 / 1.67 to
+  VDD - 80 mV went from 2.10 ns to the figure under The design, Supply block (one switch with 16 cells, slow),
+  and from 1.52 / 0.96 / 1.67 to
   1.16 / 0.73 / 1.25 ns at fs / fast / sf.
 - **blockb sagged to 0.82 V** during a boost, because the drains of the static hv NMOS couple into it and its
-  pull-up is 0.3 um. A 7 x 7 um cap_cmim holds it. A 6 um pull-up did too but leaked 84 pA more a row in
-  retention.
+  pull-up was 0.3 um. A 7 x 7 um cap_cmim now holds it, beside a 2 um pull-up. A 6 um pull-up did too but
+  leaked 84 pA more a row in retention.
 - **No break-before-make with pret lifted from boost.** A diode from boost raised pret to 0.55 V only, which
   keeps the VRET switch off while vcell is at VRET but not once vcell passes it, and the pdd stack had lost
   its pret device. The pdd stack has an hv NMOS on pret again, and pret rises to VDD through an lv PMOS under
-  an hv PMOS on block. Charge into VRET a boost: 18.2 / 23.7 / 43.5 / 19.8 fC (slow / fs / fast / sf) against
-  19.6 / 24.2 / 43.0 / 19.4 fC for the first cut. One row switch in retention (ff, 85 C, 1.32 / 0.85 V) takes
+  an hv PMOS on block. The charge into VRET a boost is under The design, Supply block, against 19.6 / 24.2 /
+  43.0 / 19.4 fC (slow / fs / fast / sf) for the first cut. One row switch in retention (ff, 85 C, 1.32 / 0.85 V) takes
   361 pA from VDD against 192 pA, 2.7 nA more for 16 rows.
 - **Wordline before the boost.** With the interlock back, vcell was still 315 mV below VDD when the wordline
   crossed half of vwl (critpath, slow, code 5 and 7). The read wordline now waits four delay stages after
-  clkd: 137 mV at -40 C and 52 mV at 85 C (slow, code 7), 48 mV at fs.
+  clkd, and the figures are under The design, Decoder, wordline drivers and sense timer.
 - **A single wide device is modelled with a far higher threshold.** One 48 um lv PMOS needs VSG 0.63 V at
   4.5 uA, six of 8 um 0.43 V (fs, -40 C). Wide devices are drawn as fingers of at most 8 um. The periphery
-  header (one 640 um hv PMOS) is drawn as a single device and should be checked the same way.
-- **Generator floor above the disturb edge at fs.** Code 0 gave 491 mV at fs and -40 C, and only code 0 kept
-  the read margin (window_margin, fs, 10 samples: 129 mV, sigma/mean 0.18; code 1 0.31). The follower is now
-  64 um at 4.5 uA: 416 mV at fs, -40 C (wlgen: start-up 35 to 52 ns, droop 4.4 to 7.6 mV, step 24.0 to 31.8 mV
-  over the five corners). The level now falls more with temperature: code 3 at slow goes from 522 to 415 mV
+  header, then one 640 um hv PMOS, is now 80 fingers of 8 um as well.
+- **Generator floor above the disturb edge at fs.** Code 0 gave 491 mV at fs and -40 C, and only code 0 kept the read
+  margin (window_margin, fs, 10 samples: 129 mV, sigma/mean 0.18; code 1 0.31). The follower is now 64 um at 4.5 uA,
+  and its floor is under The design, Underdrive generator (wlgen: start-up 35 to 52 ns, droop 4.4 to 7.6 mV, step 24.0
+  to 31.8 mV over the five corners). The level now falls more with temperature: code 3 at slow goes from 522 to 415 mV
   between -40 and 85 C, against 594 to 517 mV before, so a die's one code must cover a wider spread.
 - **A fast boost lifts the low node.** The high node follows vcell only through its own 1/0.8 um hv pull-up,
   so the other pull-up's gate lags its source and the low node rises to about 130 mV. That charge, and the
@@ -649,7 +1125,8 @@ critical-path deck (``make window``, ``tables/window.txt``). Figures below are s
   A 4.5 um cap gave 35 and 38 mV (mean, reads of 1 and 0), and a 6 um cap 47 and 51 mV with no wrong read in
   the 146 samples whose sae came within the run (the others came later than the run's end, which has since
   been extended). The timer cap is 6 um. The differential is taken as sae leaves ground, because at half of
-  sae the StrongARM's kickback has already moved the inputs.
+  sae the StrongARM's kickback has already moved the inputs. The 200-sample run with the present timer is
+  under The design, Decoder, wordline drivers and sense timer.
 - **Access at the slow corner.** With the 6 um cap and the boost interlock, access is 6.53 ns at -40 C and
   8.44 ns at 85 C at code 7 (critpath, slow), against the specification's 5 ns. The cell develops its swing
   slowly at ss, and the code that would speed it up breaks the read margin. The wider temperature spread of
@@ -660,57 +1137,18 @@ critical-path deck (``make window``, ``tables/window.txt``). Figures below are s
   noise margin, 30 to 40 mV at the codes that read, needs a mean of about 190 mV, and the codes that keep it
   read in 5 to 11 ns or not within the clock's high phase. The chosen codes are typical 5, slow 7, fast 5,
   sf 8 and fs 3. At slow and fs no code both reads and keeps sigma over mean at 0.2, so the lowest code that
-  reads is taken (200 samples: sigma/mean 1.13 at slow, 0.28 at fs).
-- **Static margin against the read itself.** At slow and code 7 the butterfly leaves a mean of 31 mV with a
-  sigma of 35 mV (read_margin, 200 samples), yet no cell flipped and no read was wrong in 200 samples of the
-  whole read path (readpath_mismatch, slow, code 7: differential at sae 62.8 and 61.2 mV mean, 17.7 mV
-  worst). The butterfly holds both bitlines at ground and the row boosted for good, which a read of a few
-  ns does not reach.
+  reads is taken (200 samples: sigma/mean 1.13 at slow, 0.28 at fs). The die's codes now come from make trim on
+  the model (The design, Read-path model and production trim).
+- **Static margin against the read itself.** At slow and code 7 the butterfly's sigma exceeds its mean (read_margin,
+  200 samples, the datasheet, Rows of the specification), yet no cell flipped and no read was wrong in 200 samples of
+  the whole read path (readpath_mismatch, slow, code 7: differential at sae 62.8 and 61.2 mV mean, 17.7 mV worst,
+  before the sense timer's precharge moved to the column phase). The butterfly holds both bitlines at ground and the
+  row boosted for good, which a read of a few ns does not reach.
 
 Flow
-----
+~~~~
 
-``scripts/flow.sh`` places and routes ``hakea_ctrl`` in the kit's stock OpenROAD flow (platform ihp-sg13g2) and
-then times the routed block at the slow and the fast Liberty corner, one corner loaded at a time, with the flow's
-extracted parasitics and a 5 % derate. The flow starts from the mapped netlist of ``make rtl``, after the script
-has checked that it holds the same cells as the netlist that the transistor benches simulate, so the routed
-logic is the simulated logic plus the flow's clock tree, buffers and resizing. It works in the signoff run folder,
-or in ``build/flow`` when run by hand.
-
-The constraints are in ``flow/constraint.sdc``. CLK runs at 50 MHz, and every port budget counts from the CLK
-pin, because the decoder and the chip see CLK there and not through the block's tree.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Ports
-     - Budget
-     - Reason
-   * - cen, wen, addr, din
-     - arrive at most 18 ns after CLK, held 0 ns
-     - registered on the next rising edge
-   * - addr_q, rd, wr
-     - settled 0.4 ns after CLK
-     - the decoder's delayed clock samples them
-   * - din_q
-     - settled 1.0 ns after CLK
-     - the write drivers take it with WE, 1.7 ns after CLK at slow (decoder bench)
-   * - gen_en, clamp, gate, ready_core
-     - settled 10 ns after CLK
-     - the supply block and the generator respond within the clock's high phase
-   * - sleep, porb
-     - 2 ns to the first synchronizer stage, no hold check
-     - asynchronous, each enters a two-stage synchronizer
-
-Settings that mattered:
-
-- ``CORNERS = slow fast`` with ``HOLD_SLACK_MARGIN`` and ``SETUP_SLACK_MARGIN`` of 50 ps, so that the repair
-  sees both corners.
-- ``SKIP_CTS_REPAIR_TIMING`` with ``flow/post_cts.tcl``, which reads the constraints again with the clock
-  propagated before the repair, so that the output budgets include the tree.
-- Clusters of at most 8 sinks (Liberty's fanout limit), a buffer distance of 100 um, Metal1 to Metal5 tracks on
-  the cells' 0.48 by 0.42 um grid and a global-routing layer adjustment of 0.3.
-- Fill without decap cells, and a fixed router seed.
+The flow, its constraints and its settings are under The design, Flow.
 
 Results (``signoff sim signoff/hakea.toml flow``, one run, build/sim-flow; 200 s wall and 188 s CPU for the
 flow, two cores allowed):
@@ -752,63 +1190,12 @@ three iterations and a few seconds on the flow's own synthesis.
   by its insertion delay, and the decoder bench would then have to show the new margin.
 
 Model and production trim
--------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The model (``python3 -m model``, ``model/``) predicts the read at one corner from block benches that it runs
-itself under the signoff header and netlist, so that every parameter comes from the same corner as the figure
-that it is judged against. ``make model`` runs it at the five corners, and CI runs it as the command bench
-``model`` for the row model_bitline.
+The model and its block benches are under The design, Read-path model and production trim.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Part
-     - Block bench (deck in the run folder)
-     - What the model takes from it
-   * - Generator
-     - ``levels``: sixteen generators at their operating point
-     - the wordline level of each code
-   * - Sense timer
-     - ``timers``: sixteen replica timers on those levels
-     - delay from the read wordline enable to SAE at each code
-   * - Decoder
-     - ``decoder``: the whole decoder with the wordline rail held at one code
-     - clock to wordline and clock to SAE
-   * - Access device
-     - ``access``: a half cell with its storage node held, over wordline, node and bitline
-     - the read current table
-   * - Pull-up
-     - ``pull_up``: a half cell over gate and node voltage
-     - the refill of the storage nodes
-   * - Boosted row
-     - ``boost``: the row switch lifting a row loaded as in the read-path deck, wordline low
-     - the cell supply and both storage nodes against time, and the low node's capacitance from a 0.2 uA
-       probe held for as long as the read develops
-   * - Column
-     - ``sensecap``: the project's bench
-     - the sensed node's capacitance, and the kick that the column select leaves on both sensed nodes
-   * - Mismatch
-     - ``mismatch``: 24 draws each of the half cell's read current, of one side of the StrongARM's pair, and of
-       the butterfly at every code's level (the corner's header with the kit's mismatch sections)
-     - sigma of the access device's threshold, the StrongARM's offset, and the read noise margin's mean and
-       sigma at each code
-   * - Retention
-     - ``hold``: a half cell in retention with its low node swept
-     - the leakage into the low node from the pull-up side and out through the access device
-   * - Comparison
-     - ``readpath``: the project's read-path deck at the die's code
-     - the transistors' differential at SAE, and SAE to output
-
-The equations are in ``model/equations.py``. The two storage nodes follow the boosted row's trajectories less the
-charge that the read takes out of them, the pull-ups give back the difference that the lower node voltage makes,
-and each bitline integrates its access device's current from where the column select left it. The access
-device's threshold shift acts as a shift of its wordline. The hold node is where the pull-up side's leakage
-meets the access device's, each written with the kit's 1e-15 S term beside its channel current. For every code
-the model gives the access time, the chance that the weakest access device reads wrong (its differential at SAE
-under the StrongARM's offset), the chance that a cell flips (read noise margin below zero), and the yield of a
-256-bit die that reads every bit through both access devices and flips none.
-
-Results at the locked corners (``signoff sim signoff/hakea.toml model``, build/sim-model):
+Results at the locked corners (``signoff sim signoff/hakea.toml model``, build/sim-model). The model's error against
+the read-path deck at each corner is the row model_bitline (the datasheet, Rows of the specification).
 
 .. list-table::
    :header-rows: 1
@@ -817,42 +1204,36 @@ Results at the locked corners (``signoff sim signoff/hakea.toml model``, build/s
      - Die code
      - Model at SAE
      - Read-path deck, 1 / 0
-     - Error
      - StrongARM offset sigma
      - Hold node (nominal)
    * - typical
      - 6
      - 58.9 mV
      - 53.6 / 53.4 mV
-     - 10.2 %
      - 5.2 mV
      - 0.02 mV
    * - slow
      - 7
      - 60.4 mV
      - 53.2 / 57.7 mV
-     - 13.5 %
      - 4.5 mV
      - 156.2 mV
    * - fast
      - 6
      - 74.3 mV
      - 71.0 / 71.0 mV
-     - 4.7 %
      - 6.8 mV
      - 0.03 mV
    * - sf
      - 8
      - 39.0 mV
      - 38.3 / 38.1 mV
-     - 2.3 %
      - 5.1 mV
      - 1.1 mV
    * - fs
      - 4
      - 58.2 mV
      - 52.4 / 53.8 mV
-     - 10.9 %
      - 4.5 mV
      - 0.2 mV
 
@@ -878,13 +1259,9 @@ The model runs in about 90 s a corner (build/sim-model: five corners side by sid
 - **The critical-path deck's flops.** signoff adds the kit's standard cells only to plain decks, so the trim
   window bench includes the kit's standard-cell netlist itself.
 
-``make trim`` runs the model at 27 C, 1.2 V and VRET 0.8 V for each process (the corners of
-``signoff/extra/trim.toml``), picks the code midway between the lowest code that reads within 5 ns with a
-256-bit die yield of 99 % and the highest code that leaves every cell intact (a flip no likelier than a read
-margin 5 sigma under its mean, the specification's margin), and writes ``benches/trim_code.inc`` and
-``tables/trim.csv``. Where the two edges cross, the lowest code that reads is taken, since the macro must
-read. It then runs the critical-path deck at the chosen codes at trim_tt, trim_ss and trim_ff (build/trim-confirm
-in the table below, and again in the clean-clone CI run).
+The trim's rule is under The design, Read-path model and production trim. Its edges and codes at each process, with
+the critical-path deck at the chosen codes at trim_tt, trim_ss and trim_ff (build/trim-confirm, and again in the
+clean-clone CI run):
 
 .. list-table::
    :header-rows: 1
@@ -937,7 +1314,8 @@ code from the nearer edge, negative where the die's code lies outside the window
   pass there, for the same reason that read access misses at slow. Runs of the bench: codes 6, 7, 5, 8, 4
   (the first model): 18 of 40 below 0, worst -5 at slow, 85 C, 1.08 V (build/sim-trim, 52 CPU-minutes for the
   40 runs, 115 critical-path runs); the slow die's code raised from 7 to 9 in a copy: slow's eight
-  combinations from -3 to 1, six below 0 (build/att3 in the copy); the final codes are in the CI run.
+  combinations from -3 to 1, six below 0 (build/att3 in the copy). The figures of the final codes are the row
+  trim_window (the datasheet, Rows of the specification).
 - **Trim window cost.** Each combination needs at least two critical-path runs of about 27 s (the die's code and
   its lower neighbour), and up to six where the window lies above the die's code, so the 40 combinations take
   about 50 CPU-minutes against an aim of 20. A shorter critical-path deck would be the lever; it was not tried.
@@ -950,17 +1328,17 @@ levels of codes 0 to 8 all read 362.7 mV at typical, its midway code moved from 
 3.6 mV in the model against 2.9 and 1.9 mV on transistors with one wrong read (83 % at typical, 36 % at slow).
 
 Mode changes
-------------
+~~~~~~~~~~~~
 
 The mode changes of the design review (L3, L4, W4 and W5) have their own decks. The three whole-macro decks
-(``benches/clock_stopped.sp``, ``sleep_withdrawn.sp`` and ``vret_alternating.sp``) use the supply model of
-``benches/macro.inc``, the options and 200 ps step of the wakeup deck, and the same two words (0x5a in word 5,
-0xa5 in word 10). They sit in ``signoff/extra/modes.toml`` and run outside CI (``make modes``), because each takes
-16 to 30 minutes on one thread. The supply-block deck (``benches/wake_boost.sp``) takes about 25 s a corner and is
-part of ``signoff/hakea.toml``. A read counts in the whole-macro decks only where READY is high just before its
-clock edge, and every such read is checked. Figures are schematic, with the two drawn leaves extracted in the
-whole-macro runs. Run times are wall-clock times of ``signoff sim`` with one ngspice thread, beside two or three
-other runs on the same machine.
+(``benches/clock_stopped.sp``, ``sleep_withdrawn.sp`` and ``vret_alternating.sp``) use the supply model, options and
+step cap of the other whole-macro decks (The design, Whole-macro benches, the supply model and simulation time), and
+the same two words (0x5a in word 5, 0xa5 in word 10). They sit in ``signoff/extra/modes.toml`` and run outside CI
+(``make modes``), because each takes 16 to 30 minutes on one thread. The supply-block deck
+(``benches/wake_boost.sp``) takes about 25 s a corner and is part of ``signoff/hakea.toml``. A read counts in the
+whole-macro decks only where READY is high just before its clock edge, and every such read is checked. Figures are
+schematic, with the two drawn leaves extracted in the whole-macro runs. Run times are wall-clock times of
+``signoff sim`` with one ngspice thread, beside two or three other runs on the same machine.
 
 *CLK stopped after SLEEP (L3).* SLEEP rises before edge 13, CLK falls after edge 13 and stays low for 310 ns,
 then runs again from edge 29, and SLEEP falls before edge 41. While CLK was stopped the SLEEP synchronizer had
@@ -970,17 +1348,20 @@ it, with vddp down to 1.2 mV. The wake-up raised READY 111.2 ns after SLEEP fell
 had no wrong bit (clock_stopped, typical, build/modes/clock_stopped-typical, 19.0 minutes). The periphery
 therefore stays powered until CLK returns, as the pin table allows, and the data are kept.
 
-*SLEEP withdrawn at the edge that raises GATE (L4).* From the logic, SLEEP rising before edge 13 passes the
-synchronizer at edge 14, READY falls at edge 15, the generator is disabled at edge 16 and GATE rises at edge 17.
-The first run put the fall of SLEEP on edge 17 and found GATE 0.25 ns after the edge at typical and 0.35 ns at
-slow. The deck now withdraws SLEEP so that it crosses half of VDD at the pin with GATE (skew 0.2 ns at typical,
-0.3 ns at slow), and later skews were run with ``--at skew=``. The set-dominant RET latch needs GATE and SLEEP
-high together for longer than these overlaps, so RET never set up to 1.7 ns after GATE, the sequencer went from
-its gated state through the five-cycle rearm count, and READY rose about 161 ns after SLEEP fell. With SLEEP
+*SLEEP withdrawn at the edge that raises GATE (L4).* SLEEP rises before edge 13, so GATE rises at edge 17 (The
+design, Sequencer). The first run put the fall of SLEEP on edge 17 and found GATE 0.25 ns after the edge at typical
+and 0.35 ns at slow. The deck now withdraws SLEEP so that it crosses half of VDD at the pin with GATE (skew 0.2 ns
+at typical, 0.3 ns at slow), and later skews were run with ``--at skew=``. The set-dominant RET latch needs GATE and
+SLEEP high together for longer than these overlaps, so RET never set up to 1.7 ns after GATE, the sequencer went
+from its gated state through the five-cycle rearm count, and READY rose about 161 ns after SLEEP fell. With SLEEP
 withdrawn one cycle after GATE, RET set and cleared again, vddp fell only to 1.113 V, far above the detector's
-falling trip, and READY came after the same rearm count. With SLEEP withdrawn three cycles after GATE, vddp fell
-to 0.48 V at typical and READY came 101.2 ns after SLEEP, sooner than the rearm count allows, so the logic came
-back through its reset and wake count. At slow vddp fell only to 0.73 V and the rearm path gave 162.1 ns.
+falling trip, and READY came after the same rearm count. With SLEEP withdrawn three cycles after GATE, vddp fell to
+0.48 V at typical and READY came 101.2 ns after SLEEP, sooner than the rearm count allows, so the logic came back
+through its reset and wake count. At slow vddp fell only to 0.73 V and the rearm path gave 162.1 ns.
+
+Every run in the table was made with the RET latch of the time, which released RET as soon as SLEEP fell. Where RET
+set (the 20 and 60 ns rows), the present latch holds it until PORB has fallen (The design, Supply block), so those
+rows do not show the present design. ``make modes`` now also runs the slow withdrawal at 70 to 143 ns.
 
 .. list-table::
    :header-rows: 1
@@ -1059,9 +1440,8 @@ and reads them back. Over the last twenty reads the net current into the VRET pi
 writes +2.22 uA, so the macro stayed a load and the regulator kept sourcing. VRET stayed between 0.84999 and
 0.85027 V, 0.27 mV above its setting at most, and it was at 0.85009 V both at the first and at the last of the
 twenty reads. No bit of the 28 reads was wrong (vret_alternating, fast, build/modes/vret_alternating-fast, 30.4
-minutes). The review took a 2 uA bleeder against 45 fC a boost. At ff, 85 C and 1.32 V the bleeder carries
-3.14 uA (supply, fast, build/modes/supply-fast), so about 1.8 uA of boost return is left over. Only the fast
-corner was run.
+minutes). The review took a 2 uA bleeder against 45 fC a boost. The bleeder's current at ff, 85 C and 1.32 V is
+under The design, Supply block, so about 1.8 uA of boost return is left over. Only the fast corner was run.
 
 *Row boost at mid-rail during a wake-up (W5).* The supply block starts in retention, SLEEP falls at 100 ns, and
 until PORB passes a fifth of VDD the boost input of row 1 is held at half of VDD and that of row 2 at half of
@@ -1081,7 +1461,7 @@ VDD switches stayed within 57 mV of VDD (wake_boost, five corners, build/modes/w
   not. Both are rows of ``signoff/hakea.toml``.
 
 Clean-clone CI with the model, the trim and the flow
-----------------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``.ci/run`` on a clean clone with an empty HOME (8 cores) finished green in 86 minutes wall (5157 s) and 9.8
 CPU-hours (585.6 minutes of user time and 1.6 of system time in its children). ``make trim`` gave the committed
