@@ -101,7 +101,8 @@ ramps.
      - charge that boosted rows return
    * - row switch, one a row
      - VDD switch PMOS 12/0.45 on pdd; VRET switch lv PMOS 1/0.13 on pret, n-well on VDD; lv NMOS 1/0.13 and
-       3/0.13 on boost and lv PMOS 3/0.13 on request, each under thick-oxide devices held on by block or blockb;
+       3/0.13 on boost and lv PMOS 3/0.13 on request, each in series with thick-oxide devices held on by block or
+       blockb while awake;
        blockb inverter of PMOS 2/0.45 and NMOS 0.3/0.45 with a cap_cmim of 7 x 7 um
      - boost edge at ss and -40 C, break-before-make
 
@@ -183,8 +184,8 @@ about half-way. The timer's precharge follows the column phase, so SAE falls wit
    * - word enables
      - NAND2 of NMOS 2 and PMOS 1.5 (read), 1 and 1 (write)
    * - read pull-up
-     - lv PMOS 6/0.13 and lv NMOS 8/0.13 from VWL; the NMOS's gate from a thick-oxide PMOS 12/0.4 on clampv under an
-       lv PMOS 1.2/0.13, released by lv NMOS 0.3/0.13 and thick-oxide NMOS 0.3/0.45 on clampv
+     - lv PMOS 6/0.13 and lv NMOS 8/0.13 from VWL; the NMOS's gate from a thick-oxide PMOS 12/0.4 on clampv in series
+       with an lv PMOS 1.2/0.13, released by lv NMOS 0.3/0.13 and thick-oxide NMOS 0.3/0.45 on clampv
    * - write pull-up
      - lv PMOS 1.5/0.13 from VDDP
    * - pull-down
