@@ -1,4 +1,4 @@
-hakea retention: VDD and VRET current with the periphery gated, clock stopped
+hakea retention: VDD, VRET and pin current with the periphery gated, clock stopped and inputs static
 .include ../cells/hakea.spice
 .include trim_code.inc
 .include macro.inc
@@ -9,16 +9,26 @@ hakea retention: VDD and VRET current with the periphery gated, clock stopped
 * the currents are averaged over the last 200 ns of a further 1.2 us.
 .param period=20n edge=0.1n first=10
 
+* RETENTION LEVEL OF THE INPUTS
+* pins=1 parks CLK, ADDR, DIN, CEN, WEN and TRIM at VDD once the clock has stopped, pins=0 at ground.
+* High is the worst case for gate current into the unpowered periphery, and TRIM then sits at code 15
+* with every bit high. --at code=-1 keeps the die's code instead.
+.param pins=1
+.param code={15*pins}
+.param hold={(first+44)*period}
+vrest rest 0 pwl(0 0 {hold} 0 {hold+edge} {pins*vdd})
+
 * CLOCK
-vclk clk_source 0 pulse(0 {vdd} 0 {edge} {edge} {period/2-edge} {period} 54)
+vclk clk_source rest pulse(0 {vdd} 0 {edge} {edge} {period/2-edge} {period} 54)
 rclk clk_source clk 200
 
 * ADDRESS
-vaddr0 addr0_source 0 pulse(0 {vdd} {(first+0.5)*period} {edge} {edge} {period-edge} {2*period})
-vaddr1 addr1_source 0 pulse(0 {vdd} {(first+1.5)*period} {edge} {edge} {2*period-edge} {4*period})
-vaddr2 addr2_source 0 pulse(0 {vdd} {(first+3.5)*period} {edge} {edge} {4*period-edge} {8*period})
-vaddr3 addr3_source 0 pulse(0 {vdd} {(first+7.5)*period} {edge} {edge} {8*period-edge} {16*period})
-vaddr4 addr4_source 0 pulse(0 {vdd} {(first+15.5)*period} {edge} {edge} {16*period-edge} {32*period})
+* One pass through the 32 words, so every address bit is back at 0 by cycle 42
+vaddr0 addr0_source rest pulse(0 {vdd} {(first+0.5)*period} {edge} {edge} {period-edge} {2*period} 16)
+vaddr1 addr1_source rest pulse(0 {vdd} {(first+1.5)*period} {edge} {edge} {2*period-edge} {4*period} 8)
+vaddr2 addr2_source rest pulse(0 {vdd} {(first+3.5)*period} {edge} {edge} {4*period-edge} {8*period} 4)
+vaddr3 addr3_source rest pulse(0 {vdd} {(first+7.5)*period} {edge} {edge} {8*period-edge} {16*period} 2)
+vaddr4 addr4_source rest pulse(0 {vdd} {(first+15.5)*period} {edge} {edge} {16*period-edge} {32*period} 1)
 raddr0 addr0_source addr0 200
 raddr1 addr1_source addr1 200
 raddr2 addr2_source addr2 200
@@ -26,7 +36,7 @@ raddr3 addr3_source addr3 200
 raddr4 addr4_source addr4 200
 
 * ENABLES AND SLEEP
-vcen cen_source 0 pwl(0 0 {(first-0.5)*period} 0 {(first-0.5)*period+edge} {vdd}
+vcen cen_source rest pwl(0 0 {(first-0.5)*period} 0 {(first-0.5)*period+edge} {vdd}
 + {(first+31.5)*period} {vdd} {(first+31.5)*period+edge} 0)
 vsleep sleep_source 0 pwl(0 0 {(first+31.5)*period} 0 {(first+31.5)*period+edge} {vdd})
 rcen cen_source cen 200
@@ -34,7 +44,7 @@ rwen cen_source wen 200
 rsleep sleep_source sleep 200
 
 * DATA
-vchecker din_source 0 pulse(0 {vdd} {(first-1.5)*period} {edge} {edge} {2*period-edge} {4*period})
+vchecker din_source rest pulse(0 {vdd} {(first-1.5)*period} {edge} {edge} {2*period-edge} {4*period} 9)
 rdin0 din_source din0 200
 rdin1 din_source din1 200
 rdin2 din_source din2 200
@@ -45,8 +55,12 @@ rdin6 din_source din6 200
 rdin7 din_source din7 200
 
 .control
-save xmacro.vddp vddsource#branch vretsense#branch
+save xmacro.vddp vddsource#branch vretsense#branch vclk#branch vaddr0#branch vaddr1#branch vaddr2#branch
++ vaddr3#branch vaddr4#branch vchecker#branch vcen#branch vsleep#branch vtrim0#branch vtrim1#branch
++ vtrim2#branch vtrim3#branch
 tran 200p 2280n 0 200p uic
+
+* SUPPLIES AND PINS
 let unmeasured = 0
 let i_vdd = 1
 let i_vret = -1
@@ -57,9 +71,30 @@ meas tran v_vddp find v(xmacro.vddp) at=2279n
 if i_vdd > 0.5 | i_vret < -0.5 | v_vddp < -0.5
   let unmeasured = 1
 end
-let i_per_bit_pa = 1e12*(i_vret - i_vdd)/256
+let pin_clk = -i(vclk)
+let pin_addr = -(i(vaddr0) + i(vaddr1) + i(vaddr2) + i(vaddr3) + i(vaddr4))
+let pin_din = -i(vchecker)
+let pin_cen_wen = -i(vcen)
+let pin_sleep = -i(vsleep)
+let pin_trim = -(i(vtrim0) + i(vtrim1) + i(vtrim2) + i(vtrim3))
+* A low pin can only take back current that VDD or VRET has already delivered, so a pin counts
+* only what it delivers.
+foreach pin clk addr din cen_wen sleep trim
+  let i_{$pin} = -1
+  meas tran i_{$pin} avg pin_{$pin} from=2080n to=2280n
+  if i_{$pin} < -0.5
+    let unmeasured = 1
+  end
+  let i_{$pin}_na = 1e9*i_{$pin}
+  if i_{$pin}_na < 0
+    let i_{$pin}_na = 0
+  end
+end
+let i_pins_na = i_clk_na + i_addr_na + i_din_na + i_cen_wen_na + i_sleep_na + i_trim_na
 let i_vret_na = 1e9*i_vret
 let i_vdd_na = -1e9*i_vdd
+let i_per_bit_pa = 1000*(i_vret_na + i_vdd_na + i_pins_na)/256
+let pins_per_bit_pa = 1000*i_pins_na/256
 let vddp_mv = 1000*v_vddp
 
 if unmeasured > 0.5
@@ -67,8 +102,16 @@ if unmeasured > 0.5
   print unmeasured
 else
   print i_per_bit_pa
+  print pins_per_bit_pa
   print i_vret_na
   print i_vdd_na
+  print i_pins_na
+  print i_clk_na
+  print i_addr_na
+  print i_din_na
+  print i_cen_wen_na
+  print i_sleep_na
+  print i_trim_na
   print vddp_mv
 
 * CURRENT BY BLOCK
@@ -93,17 +136,39 @@ else
   let i_rows_vdd_na = 1e9*rows_vdd
   let i_header_na = -1e9*@n.xmacro.xcore.xsupply.xhdr.nsg13_hv_pmos[ise]
   let i_clampv_na = -1e9*@n.xmacro.xcore.xsupply.xcvp.nsg13_hv_pmos[ise]
-  let i_vddp_sink_na = 1e9*@n.xmacro.xcore.xsupply.xdis.nsg13_hv_nmos[ide]
   let i_supply_own_na = i_vret_na + i_vdd_na - i_array_na - i_header_na - i_clampv_na
-  let i_trim_pins_na = -1e9*(@vtrim0[i] + @vtrim1[i] + @vtrim2[i] + @vtrim3[i])
   print i_array_na
   print i_rows_vret_na
   print i_rows_vdd_na
   print i_header_na
   print i_clampv_na
-  print i_vddp_sink_na
   print i_supply_own_na
-  print i_trim_pins_na
+
+* WHAT FEEDS VDDP
+* Gate current of the thin-oxide devices on the pins and on clampv, and the discharge device's current
+* less the header's off current. The model gives a PMOS gate current with the NMOS sign as well.
+  let dec_clk_gate = @n.xmacro.xcore.xdecoder.xcommon.xck0.xn.nsg13_lv_nmos[ige] - @n.xmacro.xcore.xdecoder.xcommon.xck0.xp.nsg13_lv_pmos[ige]
+  let dec_clampv_gate = 0
+  foreach gate xrdok xwrok
+    let dec_clampv_gate = dec_clampv_gate + @n.xmacro.xcore.xdecoder.xcommon.{$gate}.xnc.nsg13_lv_nmos[ige] - @n.xmacro.xcore.xdecoder.xcommon.{$gate}.xpc.nsg13_lv_pmos[ige]
+  end
+  let gen_trim_gate = 0
+  foreach bit 0 1 2 3
+    let gen_trim_gate = gen_trim_gate + @n.xmacro.xcore.xgen.xt{$bit}n.nsg13_lv_nmos[ige] - @n.xmacro.xcore.xgen.xt{$bit}p.nsg13_lv_pmos[ige]
+  end
+  foreach pass 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
+    let gen_trim_gate = gen_trim_gate + @n.xmacro.xcore.xgen.xs{$pass}bn.nsg13_lv_nmos[ige] - @n.xmacro.xcore.xgen.xs{$pass}ap.nsg13_lv_pmos[ige]
+  end
+  let i_dec_clk_gate_na = 1e9*dec_clk_gate
+  let i_dec_clampv_gate_na = 1e9*dec_clampv_gate
+  let i_gen_trim_gate_na = 1e9*gen_trim_gate
+  let i_vddp_sink_na = 1e9*@n.xmacro.xcore.xsupply.xdis.nsg13_hv_nmos[ide]
+  let i_vddp_other_na = i_vddp_sink_na - i_header_na
+  print i_dec_clk_gate_na
+  print i_dec_clampv_gate_na
+  print i_gen_trim_gate_na
+  print i_vddp_sink_na
+  print i_vddp_other_na
 end
 .endc
 .end
