@@ -122,12 +122,20 @@ xsae saeb sae vddp vss hakea_dec_inv wn=1u wp=2u
 
 .subckt hakea_dec_common vddp vwl vss clk a0 a1 a2 a3 a4 rd wr clampv pa0 pa1 pa2 pa3 pb0 pb1 pb2 pb3 boostgo rdwl0 rdwl1 wrwl0 wrwl1 sae pdis0 pdis1 csel0 csel1 we
 
+* CLAMP COPY ON VDDP
+* clampv sits at VDD through retention while vddp is off, so it reaches the request gates through a
+* thick-oxide inverter on vddp. Its NMOS holds unclamped at ground there, so the thin-oxide inverter
+* after it sees no voltage.
+xclhn unclamped clampv vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+xclhp unclamped clampv vddp vddp sg13_hv_pmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xcli unclamped clamped vddp vss hakea_dec_inv
+
 * REQUEST
 * rd and wr are exclusive here as well, so the two pull-ups of a driver never conduct together.
 xrdi rd rdn vddp vss hakea_dec_inv
 xwri wr wrn vddp vss hakea_dec_inv
-xrdok rdn wr clampv rdok vddp vss hakea_dec_nor3
-xwrok wrn rd clampv wrok vddp vss hakea_dec_nor3
+xrdok rdn wr clamped rdok vddp vss hakea_dec_nor3
+xwrok wrn rd clamped wrok vddp vss hakea_dec_nor3
 xanyn rdok wrok anyokb vddp vss hakea_dec_nor2
 xanyi anyokb anyok vddp vss hakea_dec_inv
 
