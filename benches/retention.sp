@@ -16,19 +16,22 @@ hakea retention: VDD, VRET and pin current with the periphery gated, clock stopp
 .param pins=1
 .param code={15*pins}
 .param hold={(first+44)*period}
-vrest rest 0 pwl(0 0 {hold} 0 {hold+edge} {pins*vdd})
+
+* Each pulse starts from the pin's retention level and rests there after its last pulse. With pins=1
+* they are drawn as low pulses, so that the words are still written in the same order. Every pin keeps
+* a grounded source of its own, because a source stacked on another slows KLU to a crawl.
 
 * CLOCK
-vclk clk_source rest pulse(0 {vdd} 0 {edge} {edge} {period/2-edge} {period} 54)
+vclk clk_source 0 pulse({pins*vdd} {(1-pins)*vdd} {pins*period/2} {edge} {edge} {period/2-edge} {period} 54)
 rclk clk_source clk 200
 
 * ADDRESS
-* One pass through the 32 words, so every address bit is back at 0 by cycle 42
-vaddr0 addr0_source rest pulse(0 {vdd} {(first+0.5)*period} {edge} {edge} {period-edge} {2*period} 16)
-vaddr1 addr1_source rest pulse(0 {vdd} {(first+1.5)*period} {edge} {edge} {2*period-edge} {4*period} 8)
-vaddr2 addr2_source rest pulse(0 {vdd} {(first+3.5)*period} {edge} {edge} {4*period-edge} {8*period} 4)
-vaddr3 addr3_source rest pulse(0 {vdd} {(first+7.5)*period} {edge} {edge} {8*period-edge} {16*period} 2)
-vaddr4 addr4_source rest pulse(0 {vdd} {(first+15.5)*period} {edge} {edge} {16*period-edge} {32*period} 1)
+* One pass through the 32 words, cycles 10 to 41
+vaddr0 addr0_source 0 pulse({pins*vdd} {(1-pins)*vdd} {(first-0.5+(1-pins)*1)*period} {edge} {edge} {period-edge} {2*period} 16)
+vaddr1 addr1_source 0 pulse({pins*vdd} {(1-pins)*vdd} {(first-0.5+(1-pins)*2)*period} {edge} {edge} {2*period-edge} {4*period} 8)
+vaddr2 addr2_source 0 pulse({pins*vdd} {(1-pins)*vdd} {(first-0.5+(1-pins)*4)*period} {edge} {edge} {4*period-edge} {8*period} 4)
+vaddr3 addr3_source 0 pulse({pins*vdd} {(1-pins)*vdd} {(first-0.5+(1-pins)*8)*period} {edge} {edge} {8*period-edge} {16*period} 2)
+vaddr4 addr4_source 0 pulse({pins*vdd} {(1-pins)*vdd} {(first-0.5+(1-pins)*16)*period} {edge} {edge} {16*period-edge} {32*period} 1)
 raddr0 addr0_source addr0 200
 raddr1 addr1_source addr1 200
 raddr2 addr2_source addr2 200
@@ -36,15 +39,15 @@ raddr3 addr3_source addr3 200
 raddr4 addr4_source addr4 200
 
 * ENABLES AND SLEEP
-vcen cen_source rest pwl(0 0 {(first-0.5)*period} 0 {(first-0.5)*period+edge} {vdd}
-+ {(first+31.5)*period} {vdd} {(first+31.5)*period+edge} 0)
+vcen cen_source 0 pwl(0 0 {(first-0.5)*period} 0 {(first-0.5)*period+edge} {vdd}
++ {(first+31.5)*period} {vdd} {(first+31.5)*period+edge} 0 {hold} 0 {hold+edge} {pins*vdd})
 vsleep sleep_source 0 pwl(0 0 {(first+31.5)*period} 0 {(first+31.5)*period+edge} {vdd})
 rcen cen_source cen 200
 rwen cen_source wen 200
 rsleep sleep_source sleep 200
 
 * DATA
-vchecker din_source rest pulse(0 {vdd} {(first-1.5)*period} {edge} {edge} {2*period-edge} {4*period} 9)
+vchecker din_source 0 pulse({pins*vdd} {(1-pins)*vdd} {(first-1.5+2*pins)*period} {edge} {edge} {2*period-edge} {4*period} {9-pins})
 rdin0 din_source din0 200
 rdin1 din_source din1 200
 rdin2 din_source din2 200
