@@ -85,13 +85,8 @@ let pin_trim = -(i(vtrim0) + i(vtrim1) + i(vtrim2) + i(vtrim3))
 foreach pin clk addr din cen_wen sleep trim
   let i_{$pin} = -1
   meas tran i_{$pin} avg pin_{$pin} from=2080n to=2280n
-  if i_{$pin} < -0.5
-    let unmeasured = 1
-  end
-  let i_{$pin}_na = 1e9*i_{$pin}
-  if i_{$pin}_na < 0
-    let i_{$pin}_na = 0
-  end
+  let unmeasured = unmeasured + (i_{$pin} lt -0.5)
+  let i_{$pin}_na = 1e9*i_{$pin}*(i_{$pin} gt 0)
 end
 let i_pins_na = i_clk_na + i_addr_na + i_din_na + i_cen_wen_na + i_sleep_na + i_trim_na
 let i_vret_na = 1e9*i_vret
@@ -138,12 +133,14 @@ else
   let i_rows_vret_na = 1e9*rows_vret
   let i_rows_vdd_na = 1e9*rows_vdd
   let i_header_na = -1e9*@n.xmacro.xcore.xsupply.xhdr.nsg13_hv_pmos[ise]
+  let i_header_drain_na = 1e9*@n.xmacro.xcore.xsupply.xhdr.nsg13_hv_pmos[ide]
   let i_clampv_na = -1e9*@n.xmacro.xcore.xsupply.xcvp.nsg13_hv_pmos[ise]
   let i_supply_own_na = i_vret_na + i_vdd_na - i_array_na - i_header_na - i_clampv_na
   print i_array_na
   print i_rows_vret_na
   print i_rows_vdd_na
   print i_header_na
+  print i_header_drain_na
   print i_clampv_na
   print i_supply_own_na
 
@@ -166,7 +163,7 @@ else
   let i_dec_clampv_gate_na = 1e9*dec_clampv_gate
   let i_gen_trim_gate_na = 1e9*gen_trim_gate
   let i_vddp_sink_na = 1e9*@n.xmacro.xcore.xsupply.xdis.nsg13_hv_nmos[ide]
-  let i_vddp_other_na = i_vddp_sink_na - i_header_na
+  let i_vddp_other_na = i_vddp_sink_na - i_header_drain_na
   print i_dec_clk_gate_na
   print i_dec_clampv_gate_na
   print i_gen_trim_gate_na
