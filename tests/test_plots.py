@@ -145,6 +145,23 @@ def test_retention_table_text_reads_back():
     assert table["run"].endswith("no mismatch, run folder tests/cases/sheet/retention")
 
 
+def test_retention_runs_with_pins(tmp_path):
+    copy = tmp_path / "retention"
+    shutil.copytree(CASES / "retention", copy)
+    logs = [copy / "spec/retention/fast_temp_-40.0/run.log", copy / "spec/retention/fast_temp_85.0/run.log"]
+    originals = [log.read_text() for log in logs]
+    for log, original, old, new in zip(logs, originals, ["i_per_bit_pa = 2.2672847266e+01", "i_per_bit_pa = 4.4375886719e+02"],
+                                       ["i_per_bit_pa = 2.2682613e+01", "i_per_bit_pa = 4.8282136719e+02"]):
+        log.write_text(original.replace(old, new + "\ni_pins_na = " + ("2.5e-03" if "-40" in str(log) else "1.0e+01")))
+    runs = retention_table.read_runs(copy)
+    assert [run["i_pins_na"] for run in runs] == [2.5e-03, 10.0]
+    assert "VRET, VDD and pin current" in retention_table.table_text(runs, "copy")
+    logs[1].write_text(logs[1].read_text().replace("i_pins_na = 1.0e+01", "i_pins_na = 2.0e+01"))
+    expect_error(retention_table.TableError, retention_table.read_runs, copy)
+    logs[1].write_text(originals[1])
+    expect_error(retention_table.TableError, retention_table.read_runs, copy)
+
+
 def test_garbled_retention_run_fails(tmp_path):
     copy = tmp_path / "retention"
     shutil.copytree(CASES / "retention", copy)
