@@ -108,6 +108,7 @@ ipeak vddp 0 pwl(0 0 520n 0 520.1n 1m 530n 1m 530.1n 0)
 .ic v(ret)={vdd} v(xsup.hold)=0 v(xsup.setb)={vdd} v(xsup.retb)=0 v(xsup.hdrg)={vdd} v(vddp)=0
 + v(xsup.bad)={vdd} v(xsup.good)=0 v(xsup.settle)=0 v(xsup.porbn)={vdd} v(porb)=0 v(xsup.block)={vdd}
 + v(xsup.clampn)=0 v(clampv)={vdd} v(ready)=0 v(vret)={vret} v(vret_source)={vret} v(sleep)={vdd}
++ v(xsup.replica)=0 v(xsup.gs)={vdd} v(xsup.retb_block)=0
 + v(vcell0)={vret} v(vcell1)={vret} v(vcell2)={vret} v(vcell3)={vret} v(vcell4)={vret} v(vcell5)={vret} v(vcell6)={vret} v(vcell7)={vret} v(vcell8)={vret} v(vcell9)={vret} v(vcell10)={vret} v(vcell11)={vret} v(vcell12)={vret} v(vcell13)={vret} v(vcell14)={vret} v(vcell15)={vret}
 + v(xsup.xrow0.pdd)={vdd} v(xsup.xrow0.request)={vdd} v(xsup.xrow1.pdd)={vdd} v(xsup.xrow1.request)={vdd} v(xsup.xrow2.pdd)={vdd} v(xsup.xrow2.request)={vdd} v(xsup.xrow3.pdd)={vdd} v(xsup.xrow3.request)={vdd} v(xsup.xrow4.pdd)={vdd} v(xsup.xrow4.request)={vdd} v(xsup.xrow5.pdd)={vdd} v(xsup.xrow5.request)={vdd} v(xsup.xrow6.pdd)={vdd} v(xsup.xrow6.request)={vdd} v(xsup.xrow7.pdd)={vdd} v(xsup.xrow7.request)={vdd} v(xsup.xrow8.pdd)={vdd} v(xsup.xrow8.request)={vdd} v(xsup.xrow9.pdd)={vdd} v(xsup.xrow9.request)={vdd} v(xsup.xrow10.pdd)={vdd} v(xsup.xrow10.request)={vdd} v(xsup.xrow11.pdd)={vdd} v(xsup.xrow11.request)={vdd} v(xsup.xrow12.pdd)={vdd} v(xsup.xrow12.request)={vdd} v(xsup.xrow13.pdd)={vdd} v(xsup.xrow13.request)={vdd} v(xsup.xrow14.pdd)={vdd} v(xsup.xrow14.request)={vdd} v(xsup.xrow15.pdd)={vdd} v(xsup.xrow15.request)={vdd}
 + v(xsup.xrow0.pret)=0 v(xsup.xrow0.blockb)=0 v(xsup.xrow1.pret)=0 v(xsup.xrow1.blockb)=0 v(xsup.xrow2.pret)=0 v(xsup.xrow2.blockb)=0 v(xsup.xrow3.pret)=0 v(xsup.xrow3.blockb)=0 v(xsup.xrow4.pret)=0 v(xsup.xrow4.blockb)=0 v(xsup.xrow5.pret)=0 v(xsup.xrow5.blockb)=0 v(xsup.xrow6.pret)=0 v(xsup.xrow6.blockb)=0 v(xsup.xrow7.pret)=0 v(xsup.xrow7.blockb)=0 v(xsup.xrow8.pret)=0 v(xsup.xrow8.blockb)=0 v(xsup.xrow9.pret)=0 v(xsup.xrow9.blockb)=0 v(xsup.xrow10.pret)=0 v(xsup.xrow10.blockb)=0 v(xsup.xrow11.pret)=0 v(xsup.xrow11.blockb)=0 v(xsup.xrow12.pret)=0 v(xsup.xrow12.blockb)=0 v(xsup.xrow13.pret)=0 v(xsup.xrow13.blockb)=0 v(xsup.xrow14.pret)=0 v(xsup.xrow14.blockb)=0 v(xsup.xrow15.pret)=0 v(xsup.xrow15.blockb)=0
@@ -117,11 +118,11 @@ ipeak vddp 0 pwl(0 0 520n 0 520.1n 1m 530n 1m 530.1n 0)
 blocked locked 0 v=(v(ret) > {vdd/2} || v(porb) < {vdd/2}) ? 1 : 0
 bclamp_locked clamp_locked 0 v=v(locked) > 0.5 ? v(clampv) : {vdd}
 bready_locked ready_locked 0 v=v(locked) > 0.5 ? v(ready) : 0
-bvcell_locked vcell_locked 0 v=v(locked) > 0.5 ? max(v(vcell0), v(vcell1)) - {vret} : 0
+bvcell_locked vcell_locked 0 v=v(locked) > 0.5 ? max(v(vcell0), v(vcell1)) - v(vret) : 0
 
 .tran 0.05n 1000n uic
 .save v(vddp) v(porb) v(ret) v(clampv) v(clamp) v(ready) v(vcell0) v(gate) v(boost0) v(sleep) v(xsup.good)
-+ v(clamp_locked) v(ready_locked) v(vcell_locked) i(vvdd) i(vmret)
++ v(clamp_locked) v(ready_locked) v(vcell_locked) i(vvdd) i(vmret) v(xsup.xrow0.blockb)
 
 * RETENTION LEAKAGE
 .meas tran i_vdd_ret avg i(vvdd) from=200n to=290n
@@ -136,7 +137,7 @@ bvcell_locked vcell_locked 0 v=v(locked) > 0.5 ? max(v(vcell0), v(vcell1)) - {vr
 .meas tran v_vddp_at_good find v(vddp) when v(xsup.good)={vdd/2} rise=1
 .meas tran clamp_min_v min v(clamp_locked) from=50n to=1000n
 .meas tran ready_glitch_v max v(ready_locked) from=50n to=1000n
-.meas tran vcell_max_locked max v(vcell_locked) from=50n to=1000n
+.meas tran vcell_max_locked max v(vcell_locked) from=50n to=600n
 .meas tran vcell_max_during_ramp_mv param='1000*vcell_max_locked'
 .meas tran t_clamp_release_s trig v(clamp) val={vdd/2} td=490n fall=1 targ v(clampv) val={0.1*vdd} fall=1
 .meas tran t_clamp_release_ns param='1e9*t_clamp_release_s'
@@ -146,11 +147,14 @@ bvcell_locked vcell_locked 0 v=v(locked) > 0.5 ? max(v(vcell0), v(vcell1)) - {vr
 .meas tran i_bleed_ua param='1e6*(i_vret_active - 16*rowload)'
 .meas tran v_peak find v(vddp) at=529n
 .meas tran header_drop_mv param='1000*(vdd - v_peak)'
-.meas tran t_boost_s trig v(boost0) val={vdd/2} td=540n rise=1 targ v(vcell0) val={vret+0.9*(vdd-vret)} rise=1
+.meas tran t_boost_s trig v(boost0) val={vdd/2} td=540n rise=1 targ v(vcell0) val={vret+0.9*(vdd-vret)} td=540n rise=1
 .meas tran t_boost_ns param='1e9*t_boost_s'
 .meas tran t_unboost_s trig v(boost0) val={vdd/2} td=540n fall=1 targ v(vcell0) val={vret+0.02} td=555n fall=1
 .meas tran t_unboost_ns param='1e9*t_unboost_s'
 .meas tran ready_high find v(ready) at=690n
+* The eight even rows boost together, and the charge that each returns is taken against the bleeder's steady current.
+.meas tran q_vret_boost integ i(vmret) from=545n to=625n
+.meas tran q_return_row_fc param='1e15*(80e-9*i_vret_active - q_vret_boost)/8'
 
 * POWER-DOWN
 .meas tran t_ret_s trig v(gate) val={vdd/2} td=750n rise=1 targ v(ret) val={vdd/2} rise=1
@@ -159,4 +163,12 @@ bvcell_locked vcell_locked 0 v=v(locked) > 0.5 ? max(v(vcell0), v(vcell1)) - {vr
 .meas tran t_porb_fall_ns param='1e9*t_porb_fall_s'
 .meas tran t_clamp_set_s trig v(clamp) val={vdd/2} td=730n rise=1 targ v(clampv) val={0.9*vdd} rise=1
 .meas tran t_clamp_set_ns param='1e9*t_clamp_set_s'
+.meas tran vcell_max_power_down max v(vcell_locked) from=700n to=1000n
+.meas tran vcell_power_down_mv param='1000*vcell_max_power_down'
+* Every row must be blocked before vddp falls to 95 % of VDD, where the vddp-side inputs turn undefined.
+.meas tran t_blockb_s trig v(ret) val={vdd/2} td=750n rise=1 targ v(xsup.xrow0.blockb) val={0.1*vdd} td=750n fall=1
+.meas tran t_blockb_ns param='1e9*t_blockb_s'
+.meas tran t_undefined_s trig v(ret) val={vdd/2} td=750n rise=1 targ v(vddp) val={0.95*vdd} td=750n fall=1
+.meas tran t_undefined_ns param='1e9*t_undefined_s'
+.meas tran block_lead_ns param='t_undefined_ns - t_blockb_ns'
 .end

@@ -102,6 +102,7 @@ rvddp vddp 0 24k
 .ic v(ret)={vdd} v(xsup.hold)=0 v(xsup.setb)={vdd} v(xsup.retb)=0 v(xsup.hdrg)={vdd} v(vddp)=0
 + v(xsup.bad)={vdd} v(xsup.good)=0 v(xsup.settle)=0 v(xsup.porbn)={vdd} v(porb)=0 v(xsup.block)={vdd}
 + v(xsup.clampn)=0 v(clampv)={vdd} v(ready)=0 v(vret)={vret} v(vret_source)={vret} v(sleep)={vdd}
++ v(xsup.replica)=0 v(xsup.gs)={vdd} v(xsup.retb_block)=0
 + v(vcell0)={vret} v(vcell1)={vret} v(vcell2)={vret} v(vcell3)={vret} v(vcell4)={vret} v(vcell5)={vret} v(vcell6)={vret} v(vcell7)={vret} v(vcell8)={vret} v(vcell9)={vret} v(vcell10)={vret} v(vcell11)={vret} v(vcell12)={vret} v(vcell13)={vret} v(vcell14)={vret} v(vcell15)={vret}
 + v(xsup.xrow0.pdd)={vdd} v(xsup.xrow0.request)={vdd} v(xsup.xrow1.pdd)={vdd} v(xsup.xrow1.request)={vdd} v(xsup.xrow2.pdd)={vdd} v(xsup.xrow2.request)={vdd} v(xsup.xrow3.pdd)={vdd} v(xsup.xrow3.request)={vdd} v(xsup.xrow4.pdd)={vdd} v(xsup.xrow4.request)={vdd} v(xsup.xrow5.pdd)={vdd} v(xsup.xrow5.request)={vdd} v(xsup.xrow6.pdd)={vdd} v(xsup.xrow6.request)={vdd} v(xsup.xrow7.pdd)={vdd} v(xsup.xrow7.request)={vdd} v(xsup.xrow8.pdd)={vdd} v(xsup.xrow8.request)={vdd} v(xsup.xrow9.pdd)={vdd} v(xsup.xrow9.request)={vdd} v(xsup.xrow10.pdd)={vdd} v(xsup.xrow10.request)={vdd} v(xsup.xrow11.pdd)={vdd} v(xsup.xrow11.request)={vdd} v(xsup.xrow12.pdd)={vdd} v(xsup.xrow12.request)={vdd} v(xsup.xrow13.pdd)={vdd} v(xsup.xrow13.request)={vdd} v(xsup.xrow14.pdd)={vdd} v(xsup.xrow14.request)={vdd} v(xsup.xrow15.pdd)={vdd} v(xsup.xrow15.request)={vdd}
 + v(xsup.xrow0.pret)=0 v(xsup.xrow0.blockb)=0 v(xsup.xrow1.pret)=0 v(xsup.xrow1.blockb)=0 v(xsup.xrow2.pret)=0 v(xsup.xrow2.blockb)=0 v(xsup.xrow3.pret)=0 v(xsup.xrow3.blockb)=0 v(xsup.xrow4.pret)=0 v(xsup.xrow4.blockb)=0 v(xsup.xrow5.pret)=0 v(xsup.xrow5.blockb)=0 v(xsup.xrow6.pret)=0 v(xsup.xrow6.blockb)=0 v(xsup.xrow7.pret)=0 v(xsup.xrow7.blockb)=0 v(xsup.xrow8.pret)=0 v(xsup.xrow8.blockb)=0 v(xsup.xrow9.pret)=0 v(xsup.xrow9.blockb)=0 v(xsup.xrow10.pret)=0 v(xsup.xrow10.blockb)=0 v(xsup.xrow11.pret)=0 v(xsup.xrow11.blockb)=0 v(xsup.xrow12.pret)=0 v(xsup.xrow12.blockb)=0 v(xsup.xrow13.pret)=0 v(xsup.xrow13.blockb)=0 v(xsup.xrow14.pret)=0 v(xsup.xrow14.blockb)=0 v(xsup.xrow15.pret)=0 v(xsup.xrow15.blockb)=0

@@ -79,13 +79,17 @@ xrip retb ret vdd vdd sg13_hv_pmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u
 xhdr vddp hdrg vdd vdd sg13_hv_pmos w=640u l=0.45u ng=80 as=124p ad=121.6p ps=687u pd=670u
 * The weak pull-down slews the header gate (about 1.5 pF), so vddp ramps over about 10 ns at typical
 * (26 ns at the slow corner) and the inrush into the vddp decoupling stays limited.
+* At a power-down the header turns off only once RET is set and the block replica has fallen. The logic's
+* outputs turn undefined as vddp falls, so every row's blockb must have cut its request and pdd stacks first.
 xgn hdrg retb vss vss sg13_hv_nmos w=1.5u l=0.45u as=0.6p ad=0.6p ps=3.8u pd=3.8u
-xgp hdrg retb vdd vdd sg13_hv_pmos w=4u l=0.45u as=1.6p ad=1.6p ps=8.8u pd=8.8u
+xgn2 hdrg replica vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+xgp gs retb_block vdd vdd sg13_hv_pmos w=8u l=0.45u as=3.2p ad=3.2p ps=16.8u pd=16.8u
+xgp2 hdrg replica gs vdd sg13_hv_pmos w=16u l=0.45u as=6.4p ad=6.4p ps=32.8u pd=32.8u
 * VDDP DISCHARGE
 * Takes vddp and its 10 pF of decoupling to ground within about 100 ns of RET at the slow corner, so that
 * PORB falls and the logic is held in reset through retention. 0.5/1 um took over 250 ns once the
-* decoupling was in.
-xdis vddp ret vss vss sg13_hv_nmos w=4u l=0.45u as=1.6p ad=1.6p ps=8.8u pd=8.8u
+* decoupling was in. It shares the header's gate, so it also waits for the rows to be blocked.
+xdis vddp hdrg vss vss sg13_hv_nmos w=8u l=0.45u as=3.2p ad=3.2p ps=16.8u pd=16.8u
 
 * VDDP DECOUPLING
 * The header alone, at about 30 ohm, cannot feed the charge that a clock edge of the logic or a write
@@ -122,11 +126,20 @@ xpin porb porbn vss vss sg13_hv_nmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8
 xpip porb porbn vdd vdd sg13_hv_pmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
 
 * ROW BLOCK
-* block = ret | !porb, into 16 row inverters
+* block = ret | !porb, into 16 row inverters. block carries about 0.7 pF of row gates, so its pull-up
+* on RET is wide and has an inverter of its own, which keeps the load off retb and the wake-up path.
+xkbn retb_block ret vss vss sg13_hv_nmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xkbp retb_block ret vdd vdd sg13_hv_pmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
 xkn1 block retb ks vss sg13_hv_nmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u
 xkn2 ks porb vss vss sg13_hv_nmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u
-xkp1 block retb vdd vdd sg13_hv_pmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xkp1 block retb_block vdd vdd sg13_hv_pmos w=8u l=0.45u as=3.2p ad=3.2p ps=16.8u pd=16.8u
 xkp2 block porb vdd vdd sg13_hv_pmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+
+* BLOCK REPLICA
+* A row's block inverter with a larger cap, so that replica falls after every row's blockb.
+xqn replica block vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+xqp replica block vdd vdd sg13_hv_pmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+xqc replica vss cap_cmim w=9u l=9u
 
 * CLAMP
 * clampv = ret | !porb | clamp. ret and porbn in the pull-up stack cut it while clamp floats.
