@@ -68,6 +68,7 @@ crossings: all
 	for corner in $(CROSSINGS); do \
 	  signoff sim signoff/extra/crossings.toml $(BLOCKS) --corner $$corner --samples 0 --out build/crossings/$$corner || exit 1; done
 	signoff sim signoff/extra/column_crossings.toml sense_decision slice_return --corner $(subst $(space),$(comma),$(CROSSINGS)) --out build/crossings/column
+	signoff sim $(CONFIG) supply --corner typical,slow,fast,sf,fs --at vdd=1.08,1.32 --at vret=0.75,0.85 -j 2 --out build/crossings/supply
 
 # Outside CI: the mode changes on the whole macro, 16 to 30 minutes a run
 modes: all
