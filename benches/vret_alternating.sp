@@ -4,10 +4,12 @@ hakea vret_alternating: alternating reads, then writes, with VRET from a regulat
 .include macro.inc
 .option method=gear klu trtol=2
 
-* Cycles 10 and 11 write 0x5a to word 5 and 0xa5 to word 10. Cycles 12 to 35 read them in turn, so a
-* row is boosted and returns its charge to VRET in every cycle. Cycles 36 to 41 write the two words with
-* the opposite data each time, so every write flips eight cells at the retention level, and cycles 42
-* to 45 read back 0xa5 from word 5 and 0x5a from word 10.
+* Cycles 10 and 11 write 0x5a to word 5 and 0xa5 to word 10. Cycles 12 to 34 read them in turn, so a
+* row is boosted and returns its charge to VRET in every cycle. Cycle 35 is idle, and cycles 36 to 41
+* write the two words with the opposite data each time, so every write flips eight cells at the
+* retention level. Cycles 42 to 45 read back 0xa5 from word 5 and 0x5a from word 10.
+* Every checked read must change every bit of DOUT, so that a read that leaves DOUT alone fails. The
+* idle cycle makes the last read before the writes 0x5a, and the read of cycle 12 only sets DOUT.
 .param period=20n edge=0.1n first=10 writes=36
 .csparam period={period}
 .csparam first={first}
@@ -27,7 +29,9 @@ vword_a word_a 0 pulse(0 {vdd} {(first-0.5)*period} {edge} {edge} {period-edge} 
 vword_b word_b 0 pulse(0 {vdd} {(first+0.5)*period} {edge} {edge} {period-edge} {2*period})
 vdata_a data_a 0 pulse(0 {vdd} {0.5*period} {edge} {edge} {2*period-edge} {4*period})
 vdata_b data_b 0 pulse(0 {vdd} {2.5*period} {edge} {edge} {2*period-edge} {4*period})
-vcen cen_source 0 pwl(0 0 {(first-0.5)*period} 0 {(first-0.5)*period+edge} {vdd})
+vcen cen_source 0 pwl(0 0 {(first-0.5)*period} 0 {(first-0.5)*period+edge} {vdd}
++ {(writes-1.5)*period} {vdd} {(writes-1.5)*period+edge} 0
++ {(writes-0.5)*period} 0 {(writes-0.5)*period+edge} {vdd})
 vwen wen_source 0 pwl(0 0 {(first-0.5)*period} 0 {(first-0.5)*period+edge} {vdd}
 + {(first+1.5)*period} {vdd} {(first+1.5)*period+edge} 0
 + {(writes-0.5)*period} 0 {(writes-0.5)*period+edge} {vdd}
@@ -66,8 +70,9 @@ let unmeasured = 0
 * VRET
 * The net current into the macro is taken over the last twenty reads and over the six writes. It is
 * positive while the macro is a load, which a regulator that only sources can hold.
-let reads_from = (first + 6)*period
-let reads_to = writes*period
+let reads_to = (writes - 1)*period
+let reads_from = reads_to - 20*period
+let writes_from = writes*period
 let writes_to = (writes + 6)*period
 let powered = first*period
 let vret_max_v = -1
@@ -77,7 +82,7 @@ let i_writes = -1
 meas tran vret_max_v max v(vret) from=$&powered to=920n
 meas tran vret_min_v min v(vret) from=$&powered to=920n
 meas tran i_reads avg i(vretsense) from=$&reads_from to=$&reads_to
-meas tran i_writes avg i(vretsense) from=$&reads_to to=$&writes_to
+meas tran i_writes avg i(vretsense) from=$&writes_from to=$&writes_to
 if vret_max_v < -0.5 | vret_min_v < -0.5 | i_reads < -0.5 | i_writes < -0.5
   let unmeasured = unmeasured + 1
 end
@@ -90,30 +95,45 @@ if vret_reads_start < -0.5 | vret_reads_end < -0.5
 end
 
 * READS
+* DOUT is also sampled 1 ns before each checked read's edge, and a read counts as unchanged where any
+* bit keeps its level.
 compose expected_a values 0 1 0 1 1 0 1 0
 let bit_errors = 0
-let cycle = first + 2
+let unchanged_reads = 0
+let reads_checked = 0
+let cycle = first + 3
 while cycle < writes + 10
-  if cycle < writes | cycle > (writes + 5)
+  if cycle < (writes - 1) | cycle > (writes + 5)
     let moment = (cycle + 0.9)*period
+    let before = cycle*period - 1e-9
     let flipped = 0
     if cycle > writes
       let flipped = 1
     end
+    let kept = 0
     let bit = 0
     foreach pin dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7
       let want = abs(expected_a[bit] - abs((cycle % 2) - flipped))
       let sample = -1
+      let previous = -1
       meas tran sample find v($pin) at=$&moment
-      if sample < -0.5
+      meas tran previous find v($pin) at=$&before
+      if sample < -0.5 | previous < -0.5
         let unmeasured = unmeasured + 1
       else
         if abs((sample > threshold) - want) > 0.5
           let bit_errors = bit_errors + 1
         end
+        if abs((sample > threshold) - (previous > threshold)) < 0.5
+          let kept = kept + 1
+        end
       end
       let bit = bit + 1
     end
+    if kept > 0.5
+      let unchanged_reads = unchanged_reads + 1
+    end
+    let reads_checked = reads_checked + 1
   end
   let cycle = cycle + 1
 end
@@ -133,6 +153,8 @@ else
   print i_vret_reads_ua
   print i_vret_writes_ua
   print bit_errors
+  print unchanged_reads
+  print reads_checked
 end
 .endc
 .end
