@@ -77,6 +77,7 @@ modes: all
 	for skew in 1.5n 20n 60n; do \
 	  signoff sim signoff/extra/modes.toml sleep_withdrawn --corner typical --at skew=$$skew --out build/modes/sleep_withdrawn-$$skew || exit 1; done
 	signoff sim signoff/extra/modes.toml vret_alternating --corner fast --out build/modes/vret_alternating
+	signoff sim signoff/extra/modes.toml vret_alternating --corner sf,fast --at vdd=1.32 --at vret=0.75 -j 2 --out build/modes/vret_alternating-cross
 
 # MODEL AND TRIM
 # The model at every corner, and the production trim at 27 C, 1.2 V and VRET 0.8 V for each process, then
