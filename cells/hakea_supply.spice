@@ -167,8 +167,9 @@ xyon ready readyn vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd
 xyop ready readyn vdd vdd sg13_hv_pmos w=1.5u l=0.45u as=0.6p ad=0.6p ps=3.8u pd=3.8u
 
 * VRET BLEEDER
-* 2.2 uA at typical, 1.2 to 3.2 uA over the corners, more than the 0.8 uA that reads return. Its gate is
-* vddp, so it is off in retention.
+* 2.1 uA at typical and 1.2 to 4.2 uA over the corners and supply ranges. Alternating reads at 50 MHz
+* return the most against it at sf, 1.32 V and VRET 0.75 V (2.45 uA), where the macro still draws 0.25 uA
+* from VRET. Its gate is vddp, so it is off in retention.
 xbleed vret vddp vss vss sg13_hv_nmos w=0.3u l=3u as=0.12p ad=0.12p ps=1.4u pd=1.4u
 
 * ROW SWITCHES
