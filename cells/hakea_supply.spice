@@ -86,10 +86,12 @@ xgn2 hdrg replica vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd
 xgp gs retb_block vdd vdd sg13_hv_pmos w=8u l=0.45u as=3.2p ad=3.2p ps=16.8u pd=16.8u
 xgp2 hdrg replica gs vdd sg13_hv_pmos w=16u l=0.45u as=6.4p ad=6.4p ps=32.8u pd=32.8u
 * VDDP DISCHARGE
-* Takes vddp and its 10 pF of decoupling to ground once the header is off, so that PORB falls (134 ns
+* Takes vddp and its 10 pF of decoupling to ground once the header is off, so that PORB falls (173 ns
 * after RET at the slow corner) and the logic is held in reset through retention. 0.5/1 um took over
-* 250 ns once the decoupling was in. It shares the header's gate, so it also waits for the rows.
-xdis vddp hdrg vss vss sg13_hv_nmos w=8u l=0.45u as=3.2p ad=3.2p ps=16.8u pd=16.8u
+* 250 ns once the decoupling was in. The header gate in the stack makes it wait for the rows, and RET
+* turns it off at once on a wake-up and keeps it off through the power-up.
+xdis vddp ret ds vss sg13_hv_nmos w=8u l=0.45u as=3.2p ad=3.2p ps=16.8u pd=16.8u
+xdis2 ds hdrg vss vss sg13_hv_nmos w=8u l=0.45u as=3.2p ad=3.2p ps=16.8u pd=16.8u
 
 * VDDP DECOUPLING
 * The header alone, at about 30 ohm, cannot feed the charge that a clock edge of the logic or a write
