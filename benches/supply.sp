@@ -157,9 +157,9 @@ bvcell_locked vcell_locked 0 v=v(locked) > 0.5 ? max(v(vcell0), v(vcell1)) - v(v
 .meas tran q_return_row_fc param='1e15*(80e-9*i_vret_active - q_vret_boost)/8'
 
 * POWER-DOWN
-.meas tran t_ret_s trig v(gate) val={vdd/2} td=750n rise=1 targ v(ret) val={vdd/2} rise=1
+.meas tran t_ret_s trig v(gate) val={vdd/2} td=750n rise=1 targ v(ret) val={vdd/2} td=750n rise=1
 .meas tran t_ret_ns param='1e9*t_ret_s'
-.meas tran t_porb_fall_s trig v(ret) val={vdd/2} td=750n rise=1 targ v(porb) val={vdd/2} fall=1
+.meas tran t_porb_fall_s trig v(ret) val={vdd/2} td=750n rise=1 targ v(porb) val={vdd/2} td=750n fall=1
 .meas tran t_porb_fall_ns param='1e9*t_porb_fall_s'
 .meas tran t_clamp_set_s trig v(clamp) val={vdd/2} td=730n rise=1 targ v(clampv) val={0.9*vdd} rise=1
 .meas tran t_clamp_set_ns param='1e9*t_clamp_set_s'
