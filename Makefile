@@ -76,6 +76,7 @@ crossings: all
 	for corner in $(CROSSINGS); do \
 	  signoff sim signoff/extra/crossings.toml $(BLOCKS) --corner $$corner --samples 0 --out build/crossings/$$corner || exit 1; done
 	signoff sim signoff/extra/column_crossings.toml sense_decision slice_return --corner $(subst $(space),$(comma),$(CROSSINGS)) --out build/crossings/column
+	signoff sim $(CONFIG) supply --corner typical,slow,fast,sf,fs --at vdd=1.08,1.32 --at vret=0.75,0.85 -j 2 --out build/crossings/supply
 
 # Outside CI: the mode changes on the whole macro, 16 to 30 minutes a run
 modes: all
@@ -86,6 +87,7 @@ modes: all
 	for skew in 70n 90n 110n 122n 143n; do \
 	  signoff sim signoff/extra/modes.toml sleep_withdrawn --corner slow --at skew=$$skew --out build/modes/sleep_withdrawn-slow-$$skew || exit 1; done
 	signoff sim signoff/extra/modes.toml vret_alternating --corner fast --out build/modes/vret_alternating
+	signoff sim signoff/extra/modes.toml vret_alternating --corner sf,fast --at vdd=1.32 --at vret=0.75 -j 2 --out build/modes/vret_alternating-cross
 
 # MODEL AND TRIM
 # The model at every corner, and the production trim at 27 C, 1.2 V and VRET 0.8 V for each process, then
