@@ -22,7 +22,7 @@ all: setup netlists rtl $(LAYOUT)
 setup:
 	scripts/setup.sh
 
-tables:
+tables: setup
 	python3 scripts/tables.py
 
 # LOGIC
@@ -84,7 +84,7 @@ modes: all
 	signoff sim signoff/extra/modes.toml sleep_withdrawn --corner typical,slow -j 2 --out build/modes/sleep_withdrawn
 	for skew in 1.5n 20n 60n; do \
 	  signoff sim signoff/extra/modes.toml sleep_withdrawn --corner typical --at skew=$$skew --out build/modes/sleep_withdrawn-$$skew || exit 1; done
-	for skew in 70n 90n 110n 122n 143n; do \
+	for skew in 70n 90n 110n 122n 143n 160n 175n 200n; do \
 	  signoff sim signoff/extra/modes.toml sleep_withdrawn --corner slow --at skew=$$skew --out build/modes/sleep_withdrawn-slow-$$skew || exit 1; done
 	signoff sim signoff/extra/modes.toml vret_alternating --corner fast --out build/modes/vret_alternating
 	signoff sim signoff/extra/modes.toml vret_alternating --corner sf,fast --at vdd=1.32 --at vret=0.75 -j 2 --out build/modes/vret_alternating-cross

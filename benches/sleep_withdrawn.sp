@@ -54,14 +54,11 @@ rdin7 word_b din7 200
 .control
 save ready sleep dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 xmacro.gate xmacro.vddp xmacro.porb
 + xmacro.xcore.ret
-* A withdrawal well after GATE lets vddp sag and ramp again, where a 200 ps step stopped with "timestep
-* too small" (skew 60 ns at typical, 416.9 ns), and a 100 ps cap ran through. A late withdrawal wakes
-* through PORB and the wake count, so the run goes on to 800 ns for the reads after it.
-if skew > 10n
-  tran 100p 800n 0 100p uic
-else
-  tran 200p 800n 0 200p uic
-end
+* The step is capped at 100 ps. With 200 ps the run stopped with "timestep too small" where vddp sags
+* and ramps again (skew 60 ns at typical, 416.9 ns) and at a read after the rearm count (skew 0.2 ns at
+* typical, 664.0 ns). A late withdrawal wakes through PORB and the wake count, so the run goes on to
+* 800 ns for the reads after it.
+tran 100p 800n 0 100p uic
 let threshold = 0.5*supply
 let unmeasured = 0
 let gate_clock = gate_edge*period
