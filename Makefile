@@ -13,7 +13,7 @@ export TMPDIR ?= /tmp
 
 TRIM_CORNERS := trim_tt,trim_ss,trim_ff,trim_sf,trim_fs
 
-.PHONY: all setup tables rtl netlists layout picture typ corners mc window crossings model trim retention_temperature \
+.PHONY: all setup tables rtl netlists layout picture typ function corners mc window crossings model trim retention_temperature \
         plots datasheet modes check clean
 
 all: setup netlists rtl $(LAYOUT)
@@ -57,9 +57,13 @@ picture: $(LAYOUT)
 	$$PYTHON_EXE scripts/layout_png.py build/layout/hakea_column.gds doc/column_layout.png
 
 # SIMULATION
-# The checkerboard and its inverse written and read back on the whole macro at typical
+# The checkerboard and its inverse on the whole macro at typical, every read flipping every output bit
 typ: all
-	signoff sim $(CONFIG) pattern --corner typical --out build/typ
+	signoff sim signoff/extra/function.toml pattern_walk --corner typical --out build/typ
+
+# Outside CI: the same at the five corners, about 95 to over 120 minutes a run
+function: all
+	signoff sim signoff/extra/function.toml pattern_walk --corner typical,slow,fast,sf,fs -j 5 --out build/function
 
 corners: all
 	for corner in $(CORNERS); do signoff sim $(CONFIG) $(BENCHES) --corner $$corner --samples 0 || exit 1; done
