@@ -58,8 +58,8 @@ the bleeder sinks the charge that boosted rows return into VRET, and each row sw
 decoder's boost input lifts it to VDD.
 
 A power-down ends with GATE and SLEEP high together, which sets the RET latch (ret = gate & sleep | ret & (sleep |
-porb)). RET turns the header off and the discharge device on, VDDP falls through the detector's falling trip, and
-PORB resets the logic. RET then holds until SLEEP and PORB are both low, so a power-down once started always ends
+porb)). RET cuts every row's boost path, and once a replica of the row block has fallen the header turns off and the
+discharge stack turns on, VDDP falls through the detector's falling trip, and PORB resets the logic. RET then holds until SLEEP and PORB are both low, so a power-down once started always ends
 with the logic in reset, even where SLEEP falls first. When SLEEP falls in retention RET clears, the header ramps
 VDDP, and PORB rises once VDDP has passed the detector's rising trip and the PORB delay has run. While RET is high or
 PORB is low, the always-on gates hold the clamps on (clampv = ret | !porb | clamp), cut every row switch's boost path
@@ -73,14 +73,18 @@ ramps.
      - Devices (W/L in um, thick oxide unless named lv)
      - Set by
    * - header
-     - PMOS 640/0.45 as 80 fingers of 8 um; gate driver PMOS 4/0.45 and NMOS 1.5/0.45
-     - drop at the periphery's current, off current in retention
+     - PMOS 640/0.45 as 80 fingers of 8 um; gate driver NMOS 1.5/0.45 on RET and 0.6/0.45 on the replica in
+       parallel, PMOS 8/0.45 on RET and 16/0.45 on the replica in series
+     - drop at the periphery's current, off current in retention; the header turns off only after the rows
+   * - block replica
+     - a row's blockb inverter (PMOS 2/0.45, NMOS 0.3/0.45) with a cap_cmim of 9 x 9 um
+     - falls after every row's blockb, whose cap is 7 x 7 um
    * - VDDP decoupling
      - four cap_cmim of 41 x 41 um, 10 pF
      - charge of a clock edge of the logic
    * - VDDP discharge
-     - NMOS 4/0.45, gate on RET
-     - fall of PORB after RET
+     - two NMOS 8/0.45 in series, gates on RET and on the header gate
+     - fall of PORB after RET; off through the power-up
    * - VDDP detector
      - Schmitt trigger of PMOS 2/0.45, 1/0.45 and 0.3/2 and NMOS 0.5/0.45, 0.5/0.45 and 1/0.45
      - rising and falling trips
@@ -106,8 +110,11 @@ ramps.
        blockb inverter of PMOS 2/0.45 and NMOS 0.3/0.45 with a cap_cmim of 7 x 7 um
      - boost edge at ss and -40 C, break-before-make
 
-With its 0.3/0.7 um pull-up the PORB delay is 4.8 to 18 ns over the corners (first cut). The 4/0.45 um discharge
-device brings PORB down 41 to 121 ns after RET over the five corners (supply, build/sim3-supply). It is on only in
+With its 0.3/0.7 um pull-up the PORB delay is 4.8 to 18 ns over the corners (first cut). The discharge stack brings
+PORB down 80 / 173 / 50 / 115 / 109 ns after RET at typical / slow / fast / sf / fs (supply, five corners,
+build/final-supply-\*). No row rises more than 0.26 mV above VRET during a power-down at the five
+corners, nor more than 0.46 mV at the crossings of the supply ranges (power_down_rows_held; Failures and fixes, Review
+of the built macro). It is on only in
 retention, so it costs nothing while the periphery is powered. The clamp driver raises clampv in 12.4 ns and
 releases it in 12.3 ns at slow (supply, slow). With lv devices on its rising edges the row switch takes BOOST to
 VDD - 80 mV in 1.60 ns at slow (one switch with 16 cells), and a boost returns 18.2 / 23.7 / 43.5 / 19.8 fC into VRET
@@ -124,7 +131,9 @@ a code. A tree of transmission gates takes the tap that TRIM[3:0] names to the g
 whose n-well is on VWL, so VWL sits one VSG above the tap and code 0 lands near the follower's own VSG. The follower's
 4.5 uA bias mirrors a 3 uA reference. A start-up charger adds about 40 uA while the follower carries less than a third
 of its bias, and a 2.5 pF MIM capacitor holds VWL while a wordline charges from it. With GEN_EN low the string's foot,
-the reference and the charger are cut and VWL is pulled to ground.
+the reference and the charger are cut and VWL is pulled to ground. TRIM stays at its code through retention, so each
+bit meets a thick-oxide inverter on VDDP first, whose NMOS holds the thin-oxide gates after it at ground while VDDP is
+off.
 
 .. list-table::
    :header-rows: 1
@@ -133,6 +142,8 @@ the reference and the charger are cut and VWL is pulled to ground.
      - Devices (W/L in um)
    * - tap string
      - rppd 0.5 wide: 136.9 at the top, fifteen units of 5.95, 2.65 at the bottom; foot switch lv NMOS 2/0.13
+   * - TRIM inputs
+     - thick-oxide inverter on VDDP (NMOS 0.5/0.45, PMOS 1/0.45), then lv inverter (0.3/0.13, 0.6/0.13), per bit
    * - tap select
      - four levels of transmission gates, lv NMOS and PMOS 1/0.13
    * - reference and bias
@@ -153,7 +164,9 @@ Decoder, wordline drivers and sense timer
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The decoder runs on VDDP from the registered address and the rd and wr requests of the sequencer. The request gates
-take clampv as a third input, so no enable rises while the clamps are on. Predecode is one NOR from the registers,
+take clampv as a third input, so no enable rises while the clamps are on. clampv sits at VDD through retention, so it
+enters through a thick-oxide inverter on VDDP (NMOS 0.3/0.45, PMOS 1/0.45), which holds the thin-oxide gates after it
+at ground while VDDP is off. Predecode is one NOR from the registers,
 and each row's select and each word's parity settle before the delayed clock clkd, which rises once the registered
 address has settled (0.4 ns budget). From clkd, a read sends the boost to the addressed row's switch at once and
 raises the read wordline enable four delay stages later, so that VCELL is up first. A write raises the write wordline
@@ -427,8 +440,8 @@ sources, with 100 pF at its output. The trim pins are driven at the corner's cod
 through 1 kohm, and DOUT and READY each carry 10 fF. Every other pin is driven through 200 ohm of its own from a
 grounded source with 0.1 ns edges, and pins that carry the same waveform share the source. The logic is the mapped
 netlist as transistors, and the column slice and sense amplifier are their extracted layouts. Every deck runs with
-gear, KLU and trtol 2 and caps the step at 200 ps. The pattern and vret_alternating cap it at 100 ps at the fast
-corner, and sleep_withdrawn for skews above 10 ns. Reads are checked in the control section, where every sample starts
+gear, KLU and trtol 2 and caps the step at 200 ps. The pattern, pattern_walk and vret_alternating cap it at 100 ps at
+the fast corner, and sleep_withdrawn at every skew. Reads are checked in the control section, where every sample starts
 at -1 and a run with an unmeasured sample withholds its figures.
 
 .. list-table::
@@ -437,23 +450,28 @@ at -1 and a run with an unmeasured sample withholds its figures.
    * - Deck
      - What it runs
    * - pattern
+     - power-up, then the checkerboard and its inverse written and read back over the 32 words in address order,
+       2.8 us, DOUT checked 0.9 of a period after each read (the function rows in CI)
+   * - pattern_walk
      - power-up, then two passes of the checkerboard and its inverse over the 32 words, 3.1 us. Each pass writes
        every word, reads them back and reads the first eight again. Words go in the order 0 1 3 2 4 5 7 6 (1 0 2 3 5
        4 in the inverse pass), so every read flips every output bit, and DOUT is checked at the read's edge and 0.9
-       of a period after it
+       of a period after it (outside CI, ``make typ`` and ``make function``)
    * - access
      - clock to valid output on reads that flip every bit
    * - wakeup
-     - release of SLEEP to the first correct read, reads requested every cycle
+     - release of SLEEP to the first read that is correct and changed every output bit, reads requested every
+       cycle; the time is taken from that read's own crossings
    * - read_power
      - supply power for alternating reads at 50 MHz
    * - retention
-     - VDD and VRET current with the periphery gated and the clock stopped, after every word is written
+     - VDD and VRET current with the periphery gated, after every word is written, with every pin held still
+       (at VDD and TRIM at code 15 unless pins=0); the pins' own current is counted in i_per_bit_pa
    * - clock_stopped, sleep_withdrawn, vret_alternating
      - the mode changes of the design review, outside CI (``make modes``, Failures and fixes, Mode changes)
 
 A step limit of 200 ps carries the power-up at all five corners and trtol 2 the sense enable, but for the fast corner,
-where the pattern needed 100 ps. The pattern is the longest run. The cost of each lever is in the table under Failures
+where the pattern needed 100 ps. The pattern is the longest run of CI. The cost of each lever is in the table under Failures
 and fixes, Simulation time and transient stops, and the time of a whole CI run under Clean-clone CI with the model,
 the trim and the flow.
 
@@ -696,11 +714,73 @@ cut's cost, and the 15-minute aim for a whole-macro run is not met.
   rshunt copy had 40,506 points by 2583.6 ns). The other corners keep 200 ps, with which they ran through. trtol 1
   with 200 ps also ran through with 0 bit errors (55,908 points, 5131 s); a sixth copy with reltol 1e-4 was stopped
   unfinished after 86 CPU-minutes to free the cores.
+- **The walked pattern over CI's time.** With the reads walked so that every read flips every bit and the
+  rereads (Review of the built macro), CI on a clean clone did not finish within its 120 minutes. At the fast
+  corner, with gear and the 100 ps cap, the walked pattern had not finished after 120 minutes of one thread
+  beside eight to twelve other runs, where slow finished with 0 wrong bits in 111 minutes (build/pc/pattern).
+  Over the first 1.1 us at the fast corner a write cycle costs about 1,130 Newton iterations and a read cycle
+  about 1,490, against 970 a cycle for the power-up (stops at 200 and 840 ns in a copy of the run). The same
+  window on the tree before the supply, generator and decoder changes of the review took 65,328 iterations
+  against 65,218, so those changes did not add to the cost. The levers were measured on the first 1.1 us of
+  the fast corner's walked pattern (power-up, the 32 writes and 13 reads), one ngspice thread each, side by side with
+  other runs, so the ratio is given in Newton iterations, which do not depend on the load:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Options (fast corner, first 1.1 us)
+       - Accepted points
+       - Iterations
+       - CPU (s)
+       - Against the first, in iterations
+     * - gear, trtol 2, 100 ps cap (the deck's setting before)
+       - 17,234
+       - 65,218
+       - 2563
+       - 1.00
+     * - gear, trtol 4, 100 ps
+       - 14,839
+       - 53,133
+       - 2145
+       - 1.23
+     * - gear, trtol 2, 200 ps
+       - 12,884
+       - 57,202
+       - 2243
+       - 1.14
+     * - trapezoidal, trtol 2, 100 ps
+       - 14,534
+       - 52,402
+       - 2132
+       - 1.24
+     * - trapezoidal, trtol 2, 200 ps (the deck's setting now)
+       - 10,063
+       - 43,818
+       - 1553
+       - 1.49
+     * - gear, trtol 4, 200 ps
+       - stopped with "timestep too small" at 883.3 ns, the sense enable of the third read
+       -
+       -
+       -
+     * - trapezoidal, trtol 4, 100 ps
+       - stopped at 843.2 ns, the sense enable of the first read
+       -
+       -
+       -
+
+  Whole runs of the walked pattern with the trapezoidal rule and a 200 ps cap at the five corners stopped with
+  "timestep too small" at 846.1 ns at slow (the sense enable of the first read) and at 1503.1 ns at fast (a
+  reread), and typical, sf and fs were stopped unfinished after about 45 CPU-minutes to free the cores for CI
+  (build/val). No lever that was tried both runs through and brings the fast corner within CI's time, so the
+  function rows in CI keep the address-order deck (``benches/pattern.sp``) and the walked deck runs outside CI
+  (``make function``). The open part is a row of the pending list (pattern_walk).
 - **A controlled source in the stimulus slowed the run more than ten times.** With one E or B element driving
   the eight DIN pins, 20 ns of the power-up took over 100 s against 14 s, and a voltage source in series with
   another made KLU stop 16 ps in, where Sparse ran through. Every pin is now driven from a grounded source.
 - **Gear, not trapezoidal.** The trapezoidal rule took 30 % fewer points but stopped in the power-up at 17 to
-  22 ns, with TMAX 1 ns and 2 ns.
+  22 ns, with TMAX 1 ns and 2 ns. With a 200 ps cap it carried the power-up but stopped at sense enables (below,
+  The walked pattern over CI's time).
 - **Decoupling on the periphery supply.** VDDP had no capacitor of its own, so a clock edge of the logic drew
   its charge through the 640 um header alone. With 10 pF of MIM there and the supply model's 200 pF on VDD the
   point count fell by 8 %; the decoupling did not on its own end the stops.
@@ -1013,13 +1093,14 @@ Retention, hold and write
 Retention budget
 ~~~~~~~~~~~~~~~~
 
-The committed retention bench, with the stronger VDDP discharge device, gives the row's figure at fast (the
-datasheet, Rows of the specification) from 99.1 nA out of VRET and 14.5 nA out of VDD (retention, fast,
-build/ret-fast). Its per-block lines read: array 102.3 nA, the row
-switches 99.5 nA from VRET and 1.6 nA from VDD, header 5.8 nA, clampv driver 1.7 nA, the supply block's own gates
-3.8 nA, and 3.5 nA from the trim pins at code 5. The discharge device now holds VDDP at 0.08 mV and carries 86.6 nA
-to ground (11 nA with the 0.5/1 um device). Only the pins deliver current, so this is part of the pins' total, not
-added to it; which blocks feed VDDP with it was not traced. The table below is the earlier, finer breakdown.
+The committed retention bench holds every pin still at VDD with TRIM at code 15 and counts the pins' current in the
+row's figure (the datasheet, Rows of the specification). At fast it drew 99.15 nA from VRET, 14.48 nA from VDD and
+10.75 nA from the pins, of which CLK held high is 7.15 nA, DIN 1.66 nA, ADDR 1.03 nA, CEN and WEN 0.80 nA, SLEEP
+0.10 nA and TRIM 0.2 pA (retention, fast, build/ret-fast). With every pin low the figure is 444.3 pA a bit
+(build/ret-fast-low). The discharge device holds VDDP near 0 V and carries 21.6 nA, which is the leakage of the gated
+periphery into VDDP: header 5.89 nA, logic 5.49 nA, generator 4.61 nA, column slices 4.55 nA, decoder 0.69 nA and
+sense amplifiers 0.08 nA. The 86.6 nA that an earlier deck showed there was displacement current from ADDR and DIN,
+which that deck kept toggling (Review of the built macro). The table below is the earlier, finer breakdown.
 
 With thick-oxide clamps the macro drew 435.7 pA per bit in retention at fast (99.4 nA from VRET, 12.1 nA from VDD).
 The figure comes from a copy of the generated retention deck with ``reltol=1e-4`` and zero-volt meters at the blocks'
@@ -1352,17 +1433,11 @@ therefore stays powered until CLK returns, as the pin table allows, and the data
 *SLEEP withdrawn at the edge that raises GATE (L4).* SLEEP rises before edge 13, so GATE rises at edge 17 (The
 design, Sequencer). The first run put the fall of SLEEP on edge 17 and found GATE 0.25 ns after the edge at typical
 and 0.35 ns at slow. The deck now withdraws SLEEP so that it crosses half of VDD at the pin with GATE (skew 0.2 ns
-at typical, 0.3 ns at slow), and later skews were run with ``--at skew=``. The set-dominant RET latch needs GATE and
-SLEEP high together for longer than these overlaps, so RET never set up to 1.7 ns after GATE, the sequencer went
-from its gated state through the five-cycle rearm count, and READY rose about 161 ns after SLEEP fell. With SLEEP
-withdrawn one cycle after GATE, RET set and cleared again, vddp fell only to 1.113 V, far above the detector's
-falling trip, and READY came after the same rearm count. With SLEEP withdrawn three cycles after GATE, vddp fell to
-0.48 V at typical and READY came 101.2 ns after SLEEP, sooner than the rearm count allows, so the logic came back
-through its reset and wake count. At slow vddp fell only to 0.73 V and the rearm path gave 162.1 ns.
-
-Every run in the table was made with the RET latch of the time, which released RET as soon as SLEEP fell. Where RET
-set (the 20 and 60 ns rows), the present latch holds it until PORB has fallen (The design, Supply block), so those
-rows do not show the present design. ``make modes`` now also runs the slow withdrawal at 70 to 143 ns.
+at typical, 0.3 ns at slow), and later skews run with ``--at skew=``. The set-dominant RET latch needs GATE and
+SLEEP high together for longer than these overlaps, so RET never set up to 1.5 ns after GATE, the sequencer went
+from its gated state through the five-cycle rearm count, and READY rose about 160 ns after SLEEP fell. Where RET
+set, it now holds until PORB has fallen (case V1), so every later withdrawal ran through the reset and the wake
+count. The runs below are with the present latch and a 100 ps step cap, 22 to 25 minutes each.
 
 .. list-table::
    :header-rows: 1
@@ -1370,70 +1445,80 @@ rows do not show the present design. ``make modes`` now also runs the slow withd
    * - Corner, skew
      - SLEEP after GATE (ns)
      - Highest RET (V)
+     - vddp as SLEEP falls (V)
+     - PORB fell
      - READY after SLEEP (ns)
      - Reads, wrong bits
-     - Run (build/modes/), minutes
-   * - typical, 0
-     - -0.197
-     - 0.015
-     - 161.2
-     - 10, 0
-     - sleep_withdrawn-typical, 17.1
+     - Run (build/final/)
    * - typical, 0.2 ns
      - 0.004
-     - 0.015
+     - 0.011
+     - 1.186
+     - no
      - 161.0
-     - 10, 0
-     - sleep_withdrawn-typical-aligned, 17.1
+     - 13, 0
+     - sw-typ
    * - typical, 1.5 ns
      - 1.303
-     - 0.335
+     - 0.255
+     - 1.198
+     - no
      - 159.7
-     - 10, 0
-     - sleep_withdrawn-typical-late, 16.9
+     - 13, 0
+     - sw-typ
    * - typical, 20 ns
      - 19.80
-     - 1.231
-     - 161.2
-     - 9, 0
-     - sleep_withdrawn-typical-20ns, 15.8
+     - 1.221
+     - 1.202
+     - yes
+     - 181.2
+     - 11, 0
+     - sw-typ
    * - typical, 60 ns
      - 59.80
-     - 1.230
-     - 101.2
-     - 10, 0
-     - sleep_withdrawn-typical-60ns, 18.1
+     - 1.221
+     - 0.814
+     - yes
+     - 141.2
+     - 11, 0
+     - sw-typ
    * - slow, 0.3 ns
      - -0.002
-     - 0.011
+     - 0.008
+     - 1.069
+     - no
      - 161.8
-     - 10, 0
-     - sleep_withdrawn-slow, 16.2
-   * - slow, 0.45 ns
-     - 0.148
-     - 0.011
-     - 161.7
-     - 10, 0
-     - sleep_withdrawn-slow-aligned, 16.9
-   * - slow, 2 ns
-     - 1.698
-     - 0.179
-     - 160.1
-     - 10, 0
-     - sleep_withdrawn-slow-late, 16.8
-   * - slow, 60 ns
-     - 59.70
-     - 1.103
-     - 162.1
-     - 7, 0
-     - sleep_withdrawn-slow-60ns, 17.2
+     - 13, 0
+     - sw-aligned
+   * - slow, 70 to 143 ns
+     - 69.7 to 142.7
+     - 1.096
+     - 1.063 to 0.537
+     - yes
+     - 272.1 to 199.1
+     - 4 each, 0
+     - sw-slow
+   * - slow, 160 to 200 ns
+     - 159.7 to 199.7
+     - 1.095
+     - 0.434 to 0.197
+     - yes
+     - 182.1 to 142.1
+     - 4 each, 0
+     - sw-slow-late
+
+A read counts only where it changed every output bit. The one read left out in each run is the first after READY
+returns, where four of DOUT's bits already held the value that it reads.
 
 - **A late withdrawal stopped the transient.** With SLEEP 60 ns after GATE at typical the first run stopped with
   "timestep too small" at node vdd 16.8 ns after SLEEP fell, while vddp ramped again from 0.48 V. This is the
   event of the power-up stops (Simulation time and transient stops). A copy with the step capped at 100 ps ran
-  through in 18.3 minutes (build/modes/sw60-tmax100), so the deck caps the step at 100 ps for skews above 10 ns.
-  The 60 ns runs in the table are with that cap, and the typical one replaced the stopped run in its folder. A
-  copy with reltol 1e-4 was stopped unfinished after 22 minutes to free the core.
+  through in 18.3 minutes (build/modes/sw60-tmax100), so the deck capped the step at 100 ps for skews above 10 ns.
+  A copy with reltol 1e-4 was stopped unfinished after 22 minutes to free the core.
+- **The aligned withdrawal stopped as well.** With the present latch and the 200 ps cap, the run at typical with
+  SLEEP aligned to GATE stopped with "timestep too small" at 664.0 ns, at a read after the rearm count, while the
+  same skew at slow ran through (build/final/sw-aligned). The deck now caps the step at 100 ps at every skew, and
+  the runs in the table are with that cap.
 
 *Alternating reads from a VRET that only sources (W4).* At the fast corner the deck reads the two words in turn
 for 24 cycles, writes them six times with the opposite data each time (every write flips eight cells at VRET),
@@ -1442,7 +1527,9 @@ writes +2.22 uA, so the macro stayed a load and the regulator kept sourcing. VRE
 0.85027 V, 0.27 mV above its setting at most, and it was at 0.85009 V both at the first and at the last of the
 twenty reads. No bit of the 28 reads was wrong (vret_alternating, fast, build/modes/vret_alternating-fast, 30.4
 minutes). The review took a 2 uA bleeder against 45 fC a boost. The bleeder's current at ff, 85 C and 1.32 V is
-under The design, Supply block, so about 1.8 uA of boost return is left over. Only the fast corner was run.
+under The design, Supply block, so about 1.8 uA of boost return is left over. The deck now also has an idle cycle
+and a priming read, so that every counted read changes every bit, and it runs at VDD 1.32 V and VRET 0.75 V at sf
+and fast as well (Review of the built macro, V6).
 
 *Row boost at mid-rail during a wake-up (W5).* The supply block starts in retention, SLEEP falls at 100 ns, and
 until PORB passes a fifth of VDD the boost input of row 1 is held at half of VDD and that of row 2 at half of
@@ -1461,13 +1548,81 @@ VDD switches stayed within 57 mV of VDD (wake_boost, five corners, build/modes/w
   kept the VRET switch off. So wake_boost_row_held (20 mV) catches that slip and wake_boost_midrail (1 fC) does
   not. Both are rows of ``signoff/hakea.toml``.
 
+Review of the built macro
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A review of the landed macro (design review, cases V1 to V7) read the netlists, the benches, the sequencer and the
+documents. It found two circuit faults, a bench that could not see a read that did not happen, and a retention
+figure that left out the pins.
+
+- **A late withdrawal of SLEEP left the logic unreset (V1).** RET cleared as soon as SLEEP fell, and the sequencer
+  went from its gated state to the rearm count with no reset. At slow, with SLEEP withdrawn 70 to 110 ns after
+  GATE, vddp stopped between 0.65 and 0.37 V, above PORB's falling trip (0.32 V at -40 C), while CLK kept
+  clocking the logic. The latch now holds RET until SLEEP is low and PORB has fallen (ret = gate & sleep | ret &
+  (sleep | porb)), so a power-down once started always ends in a reset. At slow with SLEEP withdrawn 70, 90, 110,
+  122 and 143 ns after GATE, vddp stood at 1.06, 0.92, 0.77, 0.68 and 0.54 V as SLEEP fell, PORB fell 197 to
+  201 ns after GATE in every run, READY came back 199 to 272 ns after SLEEP, and each run checked 4 reads with no
+  wrong bit (sleep_withdrawn, build/final/sw-slow, 22 minutes a run). At 160, 175 and 200 ns, where vddp (0.43, 0.34
+  and 0.20 V) passes the detector's falling trip, the result was the same, with READY back 182, 167 and 142 ns
+  after SLEEP (build/final/sw-slow-late). The logic bench now drives
+  PORB from a model of the latch and the detector and fails a wake-up that does not pass through reset.
+- **The pattern passed a read that did not happen (V2).** The words went 1 0 0 1 in address order, so 15 of the
+  32 reads in a pass followed a read of the same value, and the sense amplifier's latch kept its last result. The
+  words now go 0 1 3 2 4 5 7 6 (1 0 2 3 in the inverse pass), so every read flips every output bit, and the first
+  eight words of each pass are read again at its end, so that a read that disturbs its own cell shows. The first
+  read of the pattern finds DOUT already high and so cannot show a stale output, but its word is read again after
+  a read of zeros at the end of the pass (reads_unchanged 1 in every run). The deck (``benches/pattern_walk.sp``,
+  stimulus from ``benches/gen_pattern.py``) runs 154 cycles against 138. At typical it took 1.15 times the CPU
+  time of the address-order deck, run side by side (5754 against 5012 s, 37,871 against 33,427 time points, 0
+  wrong bits, build/pat-typ), and it gave 0 wrong bits at slow (build/pc/pattern). At the fast corner it does not
+  fit in CI's time (Simulation time and transient stops, The walked pattern over CI's time), so it runs outside CI
+  and the function rows of CI keep the address-order deck. The
+  other whole-macro decks count a read only where every output bit changed. The wakeup deck's old check had
+  counted the first read after READY, which left DOUT as it was. With the new check t_wake at slow is 176.4 ns
+  against 156.4 ns (wakeup, slow, build/wake-slow), still within 200 ns.
+- **Rows boosted at a power-down (V3).** The header cut vddp as soon as RET set, while each row's blockb was still
+  high on its 7 x 7 um capacitor, so the collapsing logic's boost outputs could still request a boost. A row's
+  supply rose 268 to 521 mV above VRET at the five corners and 618.9 mV at sf with VDD 1.32 V and VRET 0.75 V. The
+  header gate and the vddp discharge now wait for a replica of the row block inverter with a 9 x 9 um capacitor,
+  which falls after every row's blockb. power_down_rows_held judges the rise at five corners (at most 20 mV):
+  0.03 to 0.26 mV, and at most 0.46 mV at the twenty crossings of the supply ranges (``make crossings``,
+  build/crossings/supply).
+- **The discharge on the header gate alone stopped the whole-macro decks.** The first cut of that fix gated the
+  discharge by the header gate alone, which is not low until the header driver has come up at the first
+  power-up. The whole-macro decks then stopped with "timestep too small" at PORB's rise. The cause was not traced
+  further. RET is back in the stack, in series with the header gate, which keeps the discharge off through the
+  power-up and turns it off at once on a wake-up.
+- **The TRIM rule allowed a change during the last read (V4).** READY falls on the edge that registers the last
+  access, which runs in the next cycle on the generator. The rule now lets TRIM change only from the second edge
+  after READY has fallen, the edge that gates the periphery (README, Pins), and the logic bench checks that the
+  generator is off with no access in that window.
+- **The retention figure left out the pins (V5).** The retention deck toggled ADDR and DIN through retention and
+  sampled 10 ns after an address edge, so the 86.6 nA seen in the vddp discharge device was displacement current
+  from those pins. TRIM drove thin-oxide gates of the unpowered generator, and clampv two thin-oxide NOR inputs of
+  the decoder. With the pins still and counted, the figure was 505.4 pA a bit (pins 15.64 nA, build/ret-fast-before).
+  TRIM and clampv now enter through thick-oxide inverters on vddp, and the figure is 485.8 pA a bit, 10.75 nA of it
+  from the pins, mostly CLK held high (7.15 nA), and 444.3 pA a bit with every pin low (build/ret-fast,
+  build/ret-fast-low). The discharge device then carries 21.6 nA, the leakage of the gated periphery into vddp:
+  header 5.89, logic 5.49, generator 4.61, column slices 4.55, decoder 0.69 and sense amplifiers 0.08 nA.
+- **The bleeder at VDD 1.32 V and VRET 0.75 V (V6).** The review set the bleeder's 2.45 uA at sf against about
+  2.7 uA of boost return with a read every cycle. vret_alternating at that crossing gave a net load of +0.25 uA at
+  sf and +0.92 uA at fast over twenty reads, VRET at most 0.34 mV above 0.75 V, and no wrong bit
+  (build/vret-sf-cross, build/vret-fast-cross, 30 and 34 minutes), so the bleeder stays as it is.
+- **Set-up on a fresh machine (V7).** Only ``.ci/run`` installed the Python packages, so ``make typ`` stopped at
+  once without gdstk. Every make target now runs ``scripts/setup.sh``, and ``make typ`` runs the pattern at
+  typical alone.
+
 Clean-clone CI with the model, the trim and the flow
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``.ci/run`` on a clean clone with an empty HOME (8 cores) finished green in 86 minutes wall (5157 s) and 9.8
-CPU-hours (585.6 minutes of user time and 1.6 of system time in its children). ``make trim`` gave the committed
-codes again. signoff run hakea: OPEN, with only the pending rows failing (27 of 32 items, four faults caught);
-hakea_column: SIGNOFF PASS. The trim window bench took about 50 CPU-minutes of that and the model about 8.
+``.ci/run`` on a clean clone with an empty HOME (8 cores), after the review of the built macro, finished green in
+109 minutes wall (1:48:49) and 12.5 CPU-hours (746.2 minutes of user time and 3.8 of system time in its children).
+That is within CI's 120 minutes but over the 100 that we aim for. ``make trim`` gave the committed codes again.
+signoff run hakea: OPEN, with only the pending rows failing (28 of 33 items, four faults caught); hakea_column:
+SIGNOFF PASS. The spec stage took 5841 s, set by the address-order pattern at the fast corner (about 98 minutes),
+and the fault stage 526 s after it. The previous clean-clone run, before the review, took 86 minutes (5157 s) and 9.8
+CPU-hours. The old deck's pattern at typical took 5012 CPU-seconds side by side today against about 70 minutes
+before, so the machine ran about a fifth slower than on that day.
 
 - **The trim's codes cost read margin at typical and fs.** With the codes of ``make trim`` (6, 7, 6, 8, 4) the read
   margin's sigma over mean is 0.218 at typical, 0.170 at fast and 0.532 at fs (read_margin, 200 samples, CI run),

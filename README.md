@@ -9,8 +9,10 @@ with no pull-downs. Bitlines are grounded while the array is idle, so the access
 against the far smaller leakage of the pull-up. A read lifts the selected row's cell supply from VRET to VDD and drives
 the word's wordline to an underdriven, trimmed level (VWL), so the read cannot flip the cell. A write stays at the
 retention level with the wordline at the full periphery supply. A selective decoder raises only the accessed word's
-wordline. In retention the periphery is gated off by a header, every bitline and wordline is clamped to ground and
-only a few thick-oxide gates on VDD stay powered.
+wordline. In retention the periphery is gated off by a header and every bitline and wordline is clamped to ground.
+The supply block's thick-oxide gates stay powered from VDD, and TRIM and the clamp line reach the periphery only
+through thick-oxide gates. CLK, ADDR, DIN, CEN, WEN and SLEEP still meet thin-oxide inputs of the unpowered logic,
+which draw gate current while an input is held high (Pins in retention).
 
 ```
             VDD   VRET                                TRIM[3:0]
@@ -34,58 +36,55 @@ only a few thick-oxide gates on VDD stay powered.
 
 ## Results
 
-Figures are from the runs named in the last column, all under `signoff sim` on this machine with one ngspice thread a
-run, or, where the row says so, the clean-clone run of `.ci/run`. "Schematic" means the blocks' schematics with
-junction areas and estimated wire loads; the column slice and the sense amplifier are their extracted layouts
-(capacitance only) wherever the macro is simulated. The die's code per process is the one that `make trim` picks on
-the model at 27 C, 1.2 V and VRET 0.8 V (typical 6, slow 7, fast 6, sf 8, fs 4, `benches/trim_code.inc`,
-`tables/trim.csv`); `doc/datasheet.rst` holds every row at every corner from the last signoff run. The
-specification's limits are in `signoff/hakea.limits.toml`, and every row still open is in `signoff/pending` with its
-reason and attempts.
+Every figure lives in one place. `doc/datasheet.rst` holds each row at every corner from the last signoff run (the
+clean-clone CI run, `build/signoff/hakea`), `signoff/pending` holds every open row with its best figure and attempts,
+and the design notes hold the figures of runs outside CI (mode changes, crossings of the ranges, attempts). The table
+below gives only where each row stands. The specification's limits are in `signoff/hakea.limits.toml`. "Schematic"
+means the blocks' schematics with junction areas and estimated wire loads; the column slice and the sense amplifier
+are their extracted layouts (capacitance only) wherever the macro is simulated. The die's code per process is the one
+that `make trim` picks on the model at 27 C, 1.2 V and VRET 0.8 V (`benches/trim_code.inc`, `tables/trim.csv`).
 
-| Row | Limit | Where the specification sets it | Figure | Met | Run |
-|---|---|---|---|---|---|
-| function_typical | 0 bit errors | typical | 0 | yes | pattern, typical, code 6, clean-clone CI run and build/sim-pat-newcodes |
-| function_corners | 0 bit errors | every corner | 0 at typical, slow, fast, sf and fs | yes | pattern at all five in the clean-clone CI run (`.ci/run`, build/signoff/hakea) with the trim's codes; typical, fast and fs also build/sim-pat-newcodes |
-| read_access | 5 ns | slow, 1.08 V, -40 and 85 C, extracted periphery | 6.66 ns at -40 C, 8.68 ns at 85 C (code 7) | no | access, slow, build/fin/access-slow |
-| read_margin | sigma/mean 0.2 | 200 samples, every corner, die's code | typical 0.218, slow 1.128, fast 0.170, sf 0.155, fs 0.532 (codes 6, 7, 6, 8, 4) | no (typical, slow, fs) | read_margin, 200 samples each, clean-clone CI run |
-| read_margin_mean | above 0 | 200 samples, every corner | typical 183.6, slow 31.3, fast 254.4, sf 240.6, fs 67.3 mV | yes | as read_margin |
-| hold_low_node | 80 mV | 200 samples, every corner | typical 0.10, slow 227.6 (230.2 with CI's samples), fast 0.13, sf 26.0, fs 1.37 mV | no (slow) | hold, 200 samples each |
-| retention_leakage | 500 pA a bit | fast, 85 C, VRET 0.85 V, VDD 1.32 V | 443.8 pA | yes | retention, fast, build/ret-fast |
-| wake_up | 200 ns | slow | 156.4 ns | yes | wakeup, slow, build/fin/wakeup-slow |
-| read_power | 250 uW | typical, 1.2 V, 27 C, alternating reads at 50 MHz | 197.2 uW | yes | read_power, typical, code 6, clean-clone CI run |
-| wlgen_startup | 100 ns | every corner | typical 44.6, slow 62.3, fast 34.8, sf 55.7, fs 46.4 ns | yes | wlgen, clean-clone CI run |
-| wlgen_droop | 20 mV | every corner | typical 10.5, slow 11.6, fast 9.1, sf 9.4, fs 10.4 mV | yes | wlgen, clean-clone CI run |
-| logic_bench | 0 failures | RTL and mapped netlist | 0 | yes | logic_bench (Icarus), make check |
-| logic_reset | 0 unknown outputs | after reset | 0 | yes | logic_reset (Icarus), make check |
-| trim_window | at least 0 codes | 40 combinations: each corner at -40 and 85 C, 1.08 and 1.32 V, VRET 0.75 and 0.85 V | 0 to 2 at 1.32 V; at 1.08 V -1 to -5 at typical, slow, sf and fs, 0 and 1 at fast (16 of 40 below 0) | no | trim, clean-clone CI run |
-| model_bitline | 15 % | every corner | typical 10.2, slow 13.5, fast 4.7, sf 2.3, fs 10.9 % (model against the read-path deck) | yes | model, clean-clone CI run and build/sim-model |
-| flow_violations / flow_setup_slack / flow_hold_slack | 0 / at least 0 ns / at least 0 ns | slow and fast, 5 % derate | 0 / -0.240 ns (slow; fast 0.126) / 0.123 ns | yes / no / yes | flow, clean-clone CI run and build/sim-flow |
-| read_margin_stretch (stretch) | sigma/mean 0.1667 | 200 samples, every corner | as read_margin | no (slow, fs) | as read_margin |
-| retention_leakage_stretch (stretch) | 200 pA a bit | fast | 443.8 pA | no | as retention_leakage |
+| Row | Limit | Where the specification sets it | Met |
+|---|---|---|---|
+| function_typical | 0 bit errors | typical | yes, reads in address order; the walked pattern outside CI (pending, pattern_walk) |
+| function_corners | 0 bit errors | every corner | yes, reads in address order; as function_typical |
+| read_access | 5 ns | slow, 1.08 V, -40 and 85 C, extracted periphery | no |
+| read_margin | sigma/mean 0.2 | 200 samples, every corner, die's code | no (typical, slow, fs) |
+| read_margin_mean | above 0 | 200 samples, every corner | yes |
+| hold_low_node | 80 mV | 200 samples, every corner | no (slow) |
+| retention_leakage | 500 pA a bit, pins counted | fast, 85 C, VRET 0.85 V, VDD 1.32 V | yes |
+| wake_up | 200 ns | slow | yes |
+| read_power | 250 uW | typical, 1.2 V, 27 C, alternating reads at 50 MHz | yes |
+| wlgen_startup | 100 ns | every corner | yes |
+| wlgen_droop | 20 mV | every corner | yes |
+| logic_bench | 0 failures | RTL and mapped netlist | yes |
+| logic_reset | 0 unknown outputs | after reset | yes |
+| trim_window | at least 0 codes | 40 combinations of corner, temperature, VDD and VRET | no |
+| model_bitline | 15 % | every corner | yes |
+| flow_violations / flow_setup_slack / flow_hold_slack | 0 / at least 0 ns / at least 0 ns | slow and fast, 5 % derate | yes / no / yes |
+| read_margin_stretch (stretch) | sigma/mean 0.1667 | 200 samples, every corner | no (slow, fs) |
+| retention_leakage_stretch (stretch) | 200 pA a bit | fast | no |
 
-Rows of our own, all met at every corner run: the drawn StrongARM decides with 20 mV on its input in 0.394 ns at
-slow (limit 0.4 ns) and the drawn slice returns a written bitline to ground in 0.340 ns at slow (limit 0.5 ns), both
-extracted (`signoff run signoff/hakea_column.toml`, which also gives zero DRC errors and an LVS match on both
-leaves); the sensed node carries 25.0 fF with the drawn leaves against a 27 fF budget (sensecap, typical); the
-read path under mismatch reads 200 samples at slow with no wrong read and no flip, 17.6 mV worst differential at
-SAE (readpath_mismatch, build/rpm-slow); a write at VRET flips the cell 0.37 to 0.40 ns into a 9.6 ns wordline pulse in 200
-samples at sf (write_margin); 1000 writes into one column at fast leave the other cells' low nodes at 53 mV at most
-(write_storm); the generator's step, the decoder's sequences and levels, and the clamps and READY during a wake-up
-with undefined logic outputs; with two rows' boost inputs at mid-rail through a wake-up, at most 0.055 fC reaches
-VRET and the rows stay within 0.83 mV of it before PORB (wake_boost, five corners).
+Rows of our own, all met, are in the datasheet too: the sensed node's capacitance, the read path under mismatch, the
+write margin and write storm, the generator's step, the decoder's sequences and levels, the clamps, READY and the rows
+during a wake-up and a power-down, and the boost inputs at mid-rail through a wake-up.
+`signoff run signoff/hakea_column.toml` judges the drawn StrongARM's decision time and the drawn slice's bitline
+return, extracted, with zero DRC errors and an LVS match on both leaves.
 
-The mode changes of the design review ran on the whole macro outside CI (`make modes`, design notes, Mode changes):
-CLK stopped one cycle after SLEEP for 310 ns, then the words read back with no wrong bit (clock_stopped, typical);
-SLEEP withdrawn as GATE rises and at later skews, READY back after 101 to 162 ns and no wrong bit (sleep_withdrawn,
-typical and slow); alternating reads then writes from a VRET regulator that only sources, VRET at most 0.27 mV
-above its setting and no wrong bit (vret_alternating, fast).
+The mode changes of the design review (CLK stopped, SLEEP withdrawn at every stage of a power-down, alternating reads
+and writes on a VRET regulator that only sources) run on the whole macro outside CI (`make modes`). Their figures are
+in the design notes under Mode changes and Review of the built macro.
 
 ## Use
 
+Every target below first runs `scripts/setup.sh`, which installs what a fresh machine lacks: GNU time from Debian,
+and numpy, gdstk 1.0.3 and matplotlib 3.11.2 from the Python registry (with `sudo` where the user is not root). On a
+machine without make, run `scripts/setup.sh` once by hand. `make check` is the test command of CI (`.ci/run`).
+
 | Command | What it does |
 |---|---|
-| `make typ` | every macro and block bench once at the typical corner through `signoff sim`; the whole-macro pattern alone takes about 70 minutes on one thread, so this takes over an hour |
+| `make typ` | the checkerboard and its inverse written and read back on the whole macro at typical, every read flipping every output bit and the first eight words of each pass read twice (pattern_walk through `signoff sim`, in `build/typ`); about 95 minutes on one ngspice thread |
+| `make function` | outside CI: the same at the five corners side by side; the fast corner had not finished after two hours beside other runs |
 | `make check` | builds the logic netlist and the column layout, runs the scripts' tests and the kit-rule check, and `signoff run` on each configuration in `signoff/` (the test command of CI) |
 | `make corners` | every bench at the five corners, without mismatch |
 | `make mc SEEDS=200` | read margin and hold with mismatch at the five corners |
@@ -97,7 +96,8 @@ above its setting and no wrong bit (vret_alternating, fast).
 | `make datasheet` | `doc/datasheet.rst` from the last signoff run (after `make check`); runs `make plots` first |
 | `make retention_temperature` | outside CI: retention current at fast at -40, 27 and 85 C, about 30 minutes a run; writes `tables/retention_temperature.txt` |
 | `make window` | outside CI: the read window of every code at the five corners on the critical-path deck; writes `tables/window.txt` |
-| `make crossings` | outside CI: the block benches at the crossings of the specification's ranges (`signoff/extra/`) |
+| `make crossings` | outside CI: the block benches at the crossings of the specification's ranges (`signoff/extra/`), and the supply bench at every corner and crossing of VDD and VRET |
+| `make modes` | outside CI: the mode changes on the whole macro (CLK stopped, SLEEP withdrawn at every stage of a power-down, alternating reads and writes on VRET), 20 to 35 minutes a run |
 | `make tables` | device tables in `tables/` |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. Open items are listed in `signoff/pending`.
@@ -133,6 +133,26 @@ The IHP SG13G2 kit is expected under `$PDK_ROOT/ihp-sg13g2`.
 | VRET | supply | 0.75 to 0.85 V; the macro draws about 2 uA from it while the periphery is on, so a regulator that only sources stays in regulation |
 | VSS | ground | |
 
-TRIM must be valid and static from before SLEEP falls until READY has fallen at the next power-down. At the first
-power-up it must be valid before VDD is good. The generator settles to a new code only within its 100 ns start-up, so a
-code that changes during wake-up would leave the first reads at the wrong wordline level.
+TRIM may change only while SLEEP is high, from the second rising edge of CLK after READY has fallen, and only if READY
+has stayed low since it fell. That edge is the one at which the periphery is gated. A read requested at the edge where
+READY falls is still accepted and runs in the next cycle on the generator, which is disabled only at the edge after
+it. TRIM must be valid and static again before SLEEP falls, and at the first power-up before VDD is good. The generator
+settles to a new code only within its 100 ns start-up, so a code that changes during wake-up would leave the first
+reads at the wrong wordline level.
+
+## Pins in retention
+
+Every input must be static in retention. The retention row counts the current that each input delivers (datasheet,
+retention_leakage), with every input held at VDD and TRIM at code 15, which is the worst case. Held there, the pins add
+42.0 pA a bit, and held low they add almost nothing (retention, fast corner, 85 C, VDD 1.32 V, VRET 0.85 V,
+build/ret-fast and build/ret-fast-low, one run each).
+
+| Pin | Level in retention | Current held at VDD | Current held at ground |
+|---|---|---|---|
+| SLEEP | high | 0.10 nA | |
+| TRIM[3:0] | the die's code, static | under 1 pA (code 15) | 0 |
+| CLK | stopped, high or low | 7.15 nA | 0 |
+| ADDR[4:0], DIN[7:0] | static | 0.21 nA each | 0 |
+| CEN, WEN | static | 0.80 nA together | 0.02 nA |
+
+A CLK stopped low saves 7.15 nA (27.9 pA a bit) against one stopped high.
