@@ -13,7 +13,7 @@ export TMPDIR ?= /tmp
 
 TRIM_CORNERS := trim_tt,trim_ss,trim_ff,trim_sf,trim_fs
 
-.PHONY: all setup tables rtl netlists layout picture typ function function_mismatch corners mc window crossings model trim retention_temperature \
+.PHONY: all setup tables rtl netlists layout picture typ function function_mismatch corners mc window crossings model trim trim_codes retention_temperature \
         plots datasheet modes check clean
 
 all: setup netlists rtl $(LAYOUT)
@@ -66,9 +66,9 @@ function: all
 	signoff sim signoff/extra/function.toml pattern_walk --corner typical,slow,fast,sf,fs -j 5 --out build/function
 
 # Outside CI: the whole macro with every device's mismatch drawn, three dies at typical and three at fast,
-# 70 to 100 minutes a run
+# each die's two halves of the words on two threads
 function_mismatch: all
-	signoff sim signoff/extra/mismatch.toml pattern_die -j 6 --out build/function_mismatch
+	signoff sim signoff/extra/mismatch.toml pattern_die -j 4 --out build/function_mismatch
 
 corners: all
 	for corner in $(CORNERS); do signoff sim $(CONFIG) $(BENCHES) --corner $$corner --samples 0 || exit 1; done
@@ -100,13 +100,15 @@ modes: all
 
 # MODEL AND TRIM
 # The model at every corner, and the production trim at 27 C, 1.2 V and VRET 0.8 V for each process, then
-# the chosen codes on the critical-path deck at three process corners.
+# the chosen codes on the critical-path deck at three process corners. CI runs trim_codes alone.
 model: all
 	signoff sim $(CONFIG) model --out build/model -j 5
 
-trim: all
+trim_codes: all
 	signoff sim signoff/extra/trim.toml model --corner $(TRIM_CORNERS) --out build/trim -j 5
 	python3 -m model trim build/trim
+
+trim: trim_codes
 	signoff sim signoff/extra/trim.toml critpath --corner trim_tt,trim_ss,trim_ff --out build/trim-confirm -j 3
 
 # Outside CI: the macro's retention current at the fast corner at -40, 27 and 85 C, about 30 minutes a run
@@ -124,6 +126,7 @@ datasheet: plots
 
 check: all
 	python3 tests/test_model.py
+	python3 tests/test_pattern.py
 	python3 tests/test_rnm.py
 	python3 tests/test_kit_rules.py
 	python3 tests/test_window.py

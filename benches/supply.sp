@@ -120,7 +120,9 @@ bclamp_locked clamp_locked 0 v=v(locked) > 0.5 ? v(clampv) : {vdd}
 bready_locked ready_locked 0 v=v(locked) > 0.5 ? v(ready) : 0
 bvcell_locked vcell_locked 0 v=v(locked) > 0.5 ? max(v(vcell0), v(vcell1)) - v(vret) : 0
 
-.tran 0.05n 1000n uic
+* step capped at 200 ps: a quarter of the CPU time of the 50 ps of TSTEP alone, with times within 25 ps,
+* the locked-window levels within 0.1 mV and a row's returned charge within 2 % (slow)
+.tran 0.05n 1000n 0 0.2n uic
 .save v(vddp) v(porb) v(ret) v(clampv) v(clamp) v(ready) v(vcell0) v(gate) v(boost0) v(sleep) v(xsup.good)
 + v(clamp_locked) v(ready_locked) v(vcell_locked) i(vvdd) i(vmret) v(xsup.xrow0.blockb)
 

@@ -470,10 +470,11 @@ section, where every sample starts at -1 and a run with an unmeasured sample wit
    * - Deck
      - What it runs
    * - pattern
-     - power-up, then the checkerboard and its inverse written and read back over the 32 words in address order,
-       2.8 us, DOUT checked 0.9 of a period after each read (the function rows in CI); the same deck as
-       pattern_die with every device's mismatch drawn, three dies at typical and three at fast (outside CI,
-       ``make function_mismatch``)
+     - power-up, then the checkerboard and its inverse written and read back over 16 words in address order,
+       1.52 us, DOUT checked 0.9 of a period after each read. ``benches/pattern.py`` runs the deck for words 0 to
+       15 and for words 16 to 31 (ADDR4 held low or high) side by side, one ngspice thread each, and adds their
+       wrong bits (the function rows in CI); the same as pattern_die with every device's mismatch drawn, the
+       same die in both halves, three dies at typical and three at fast (outside CI, ``make function_mismatch``)
    * - pattern_walk
      - power-up, then two passes of the checkerboard and its inverse over the 32 words, 3.1 us. Each pass writes
        every word, reads them back and reads the first eight again. Words go in the order 0 1 3 2 4 5 7 6 (1 0 2 3 5
@@ -493,9 +494,10 @@ section, where every sample starts at -1 and a run with an unmeasured sample wit
      - the mode changes of the design review, outside CI (``make modes``, Failures and fixes, Mode changes)
 
 A step limit of 200 ps carries the power-up and trtol 2 the sense enable at typical, sf and fs; the pattern needed
-100 ps at the fast corner for a sense enable and at the slow corner for the power-up. The pattern is the longest run
-of CI. The cost of each lever is in the table under Failures and fixes, Simulation time and transient stops, and the
-time of a whole CI run under Clean-clone CI with the model, the trim and the flow.
+100 ps at the fast corner for a sense enable and at the slow corner for the power-up. The halves of the pattern and
+the retention deck are the longest runs of CI. The cost of each lever is in the table under Failures and fixes,
+Simulation time and transient stops, and the time of a whole CI run under Clean-clone CI with the model, the trim and
+the flow.
 
 Failures and fixes
 ------------------
@@ -822,6 +824,111 @@ cut's cost, and the 15-minute aim for a whole-macro run is not met.
   to bring the 10 pF of VDDP below the detector's falling trip at slow and fs, past the supply bench's window
   (block benches at the crossings, slow_cold_high; supply, slow and fs). The device is now 4/0.45 um, and its
   figures are under The design, Supply block.
+- **The charge tolerance cuts the iterations by 1.6, but the pattern stops with it.** ngspice's truncation test takes
+  chgtol (1e-14 C unless set) as the floor under a device's charge, and most of the macro's nodes hold a few
+  femtocoulombs. Copies of the signoff run's decks, outside the project's build folder (/tmp/lv), one ngspice thread
+  each beside five to seven other runs:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Deck, window and options
+       - Accepted points
+       - Iterations
+       - CPU (s)
+       - Against the default, in iterations
+       - Read access
+     * - pattern, fast, first 1 us, the deck's options (chgtol 1e-14)
+       - 15,508
+       - 58,034
+       - 3342
+       - 1.00
+       -
+     * - the same, chgtol 1e-13
+       - 10,922
+       - 36,007
+       - 2038
+       - 1.61
+       -
+     * - the same, chgtol 1e-13, abstol 1e-10 and vntol 1e-4
+       - 10,926
+       - 35,133
+       - 2013
+       - 1.65
+       -
+     * - access, slow, -40 C, the deck's options (chgtol 1e-14)
+       - 3216
+       - 14,367
+       - 759
+       - 1.00
+       - 6.738 ns
+     * - the same, chgtol 2e-14
+       - 2645
+       - 11,582
+       - 676
+       - 1.24
+       - 6.763 ns
+     * - the same, chgtol 4e-14
+       - 2225
+       - 10,129
+       - 587
+       - 1.42
+       - 6.821 ns
+     * - the same, chgtol 1e-13
+       - 1940
+       - 9348
+       - 525
+       - 1.54
+       - 6.905 ns
+     * - the same, chgtol 1e-12
+       - stopped with "timestep too small" at 290.7 ns
+       -
+       -
+       -
+       -
+
+  On the pattern's first microsecond, abstol 1e-10, vntol 1e-5 and vntol 1e-4 alone, and abstol 1e-10 with vntol 1e-5,
+  had not finished after about 2820 CPU-seconds, when they were stopped, so each costs more than chgtol 1e-13. Whole
+  patterns with chgtol 1e-13 and the deck's step caps (``signoff sim`` on a copy of the tree, five corners side by
+  side, build/lv5 of a worktree since removed) stopped with "timestep too small" at every corner: typical at 864.8 ns,
+  sf at 1007.7 ns and fs at 190.9 ns with 200 ps, slow at 1326.5 ns and fast at 2183.6 ns with 100 ps. Copies at
+  typical, sf and fs with 1e-13 and 100 ps were stopped unfinished after 24 CPU-minutes to free the cores for CI. With
+  chgtol 4e-14 and 200 ps, fs stopped at 25.8 ns, and again at 25.8 ns with the Newton limit of a time point (itl4)
+  raised from 10 to 40. So the decks keep the default, and a looser tolerance would not suit the timing decks in any
+  case, because the access deck read 2.5 % later at 1e-13. In the transient loop of a public ngspice source
+  (``dctran.c``), a step whose Newton iteration fails is retried at an eighth of its size with no return to the last
+  accepted solution as the starting point, which would fit a stop that fails at every smaller step. The source of the
+  installed ngspice was not read.
+- **CI past its 120 minutes on the CI machine.** The design that finished CI here in 98 minutes (Clean-clone CI
+  with the model, the trim and the flow) ran past CI's 120 minutes on the CI machine, which had taken it in 91
+  minutes once. Two things set the time: one run of the pattern at fast of about 85 minutes, beside which the
+  rest could only wait, and the CPU time of the whole, 11.4 CPU-hours on 8 cores, after ``make trim`` in series.
+  Costs measured on this machine on 28 December, with 8 to 12 runs side by side (``signoff sim`` in folders outside
+  the project; CPU seconds of one run): wakeup at slow 1456, retention at fast about 2350, read_power at typical
+  1014, access at slow 555 a temperature end, write_storm at fast about 800, trim at slow 1213 for its eight
+  combinations, the model at slow 130, ``make trim`` 914 (218 s wall); one sample of read_margin 2.2, hold 0.3,
+  readpath_mismatch 3.2, sense_offset 1.6 and write_margin 9.2 at slow. The changes:
+
+  - The pattern deck takes one half of the words (The design, Whole-macro benches, the supply model and simulation
+    time), so that the two halves of a corner run side by side. Each half is 76 cycles against the 140 of the whole
+    deck, and by the iterations a cycle measured on the walked pattern (970 a power-up cycle, 1,130 a write, 1,490 a
+    read) the two halves cost 1.06 times the whole. At typical both halves read right and took 3999 and 3915 s wall
+    and about 53 CPU-minutes each beside nine to eleven other runs. What the split gives up: ADDR4 does not
+    toggle within a run, and the words of the other half rest as they powered up and are not read, so a write that
+    disturbed a word of the other half would go unseen; a column's writes on its other cells are the row
+    write_storm's (1000 writes into one column at the fast corner). A stuck ADDR2, ADDR3 or ADDR4 went unseen by the
+    whole deck too, because the data repeat every four words.
+  - ``make trim_codes`` runs beside ``make check`` in CI, and the trim rewrites ``benches/trim_code.inc`` and
+    ``tables/trim.csv`` only where their text changes, in one step, so that the signoff run reads the committed
+    codes throughout; the critical-path confirmation at three corners stays in ``make trim`` and out of CI.
+  - The trim window bench stops at the nearer edge (Failures and fixes, Model and production trim), which saves the
+    walk down to the lower edge where the upper one is nearer.
+  - Step caps on three block decks that had the 20 or 50 ps of TSTEP: decoder 100 ps (17,473 against 9,858 Newton
+    iterations at slow, edges within 4 ps, levels within 0.1 mV), supply 200 ps (141 against 36 CPU-seconds at slow,
+    times within 25 ps, the locked-window levels within 0.1 mV and a row's returned charge within 2 %),
+    write_margin 50 ps (5,104 against 2,377 iterations at sf, flip time within 3 ps); the decoder and supply rows
+    held at the five corners with the caps (``signoff sim``). A 100 ps cap on readpath_mismatch gave only 1.2 times
+    fewer iterations (1,461 against 1,220 at fast) and was left out.
 
 Corner crossings
 ~~~~~~~~~~~~~~~~
@@ -1425,8 +1532,9 @@ at each of the row's 40 combinations of corner, temperature end, VDD end and VRE
 transistors when the critical-path deck reads both words within 5 ns with no error and no flip, and when the
 nominal cell keeps a positive static read margin at that code's generator level with its row at VDD (the
 critical-path reads flip no cell at any code, tables/window.txt, so the static margin is the stricter test).
-The bench tests the die's code and walks outward until a code fails, and prints how many codes separate the die's
-code from the nearer edge, negative where the die's code lies outside the window.
+The bench tests the die's code and walks outward one code a side at a time, the static margin before the
+critical path, until the first code fails on either side, and prints how many codes separate the die's code from
+the nearer edge, negative where the die's code lies outside the window. The farther edge is not sought.
 
 - **Trim window at low VDD.** At 1.08 V the window moves up by two to four codes from 27 C and 1.2 V, and at the
   slow corner it is empty at both temperature ends: at -40 C code 9 is the lowest that reads and code 8 the
@@ -1436,9 +1544,13 @@ code from the nearer edge, negative where the die's code lies outside the window
   40 runs, 115 critical-path runs); the slow die's code raised from 7 to 9 in a copy: slow's eight
   combinations from -3 to 1, six below 0 (build/att3 in the copy). The figures of the final codes are the row
   trim_window (the datasheet, Rows of the specification).
-- **Trim window cost.** Each combination needs at least two critical-path runs of about 27 s (the die's code and
-  its lower neighbour), and up to six where the window lies above the die's code, so the 40 combinations take
-  about 50 CPU-minutes against an aim of 20. A shorter critical-path deck would be the lever; it was not tried.
+- **Trim window cost.** Each combination needs a critical-path run of about 27 s for the die's code and one for
+  each code below it down to the nearer edge, and up to six where the window lies above the die's code. The 40
+  combinations took about 50 CPU-minutes when the bench walked down to the lower edge every time; with the walk
+  stopped at the nearer edge the eight combinations of the fast corner took 22 critical-path runs and 1073
+  CPU-seconds beside eight to eleven other runs, with the same margins as before (``signoff sim`` of trim at fast on
+  28 December, outside the project). The aim was 20 CPU-minutes for all 40. A shorter critical-path deck would be
+  the lever; it was not tried.
 
 The second circuit fault, ``tests/faults/tap_string_foot_on_tap8.patch``, joins the generator's foot resistor to
 tap8 instead of tap0, so codes 0 to 8 share one level. It is caught by wlgen_step (12.7 to 17.9 mV against at
@@ -1737,19 +1849,139 @@ where the swing is largest.
   (``signoff/pending``, die_reads): more swing costs access time at the trim's conditions, where ss and fs sit within
   61 and 30 ps of 5 ns at their codes, and the access device's size also sets hold and retention.
 
+Bitline hold (tried, not landed)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The read-path mismatch deck at typical, in a copy that also printed each bitline at SAE (200 samples, build/rpm-typ
+in a worktree of the design before the hold), gave a differential of 59.8 mV mean and 14.3 mV sigma: the sensed side
+91.6 mV with 14.9 mV sigma, the reference side 32.5 mV with 1.7 mV. The two reads of a sample were correlated by 0.06
+only, so the timer's own spread (0.22 ns in 2.82 ns) is a small part.
+
+- **The sensed bitline behaves as a source follower.** It rises towards VWL less the access device's threshold, so the
+  device's threshold spread shows in volts and does not grow with time. With an 8 um timer cap (100 samples,
+  build/rpm-typ-cap8) the differential was 82.1 mV with 15.1 mV sigma, for SAE 2.11 ns later; with code 7 at typical
+  (100 samples, build/rpm-typ-code7) 67.5 mV with 13.9 mV, where the model gives a flip chance of 1.0e-4 a bit. The
+  access device's size is held by retention: 0.3/0.13 leaks 405 pA of the 500 pA a bit at ff and 85 C, 0.6/0.13 783
+  pA, and every longer device more (tables/off_current.txt).
+- **The reference bitline took the boost's lift.** On the critical path at typical (a copy of the run that wrote
+  waveforms, kept outside the project) the boost lifted the low node to 0.25 V before the wordline rose, through the
+  gate of the high node's on pull-up, a thick-oxide 1/0.8 um device, and the wordline then drained that charge onto
+  the reference bitline: 35 mV of it by SAE at typical and 50 mV at ff and 85 C, all taken off the differential.
+- **Tried.** A bitline hold in the decoder (a change that was reverted and did not land): a read's column held its
+  bitlines at ground until five delay stages (L 0.25 um) after the read wordline enable, so the lift drained to
+  ground, and the timer started at the end of the hold, with a plain inverter in place of the detector and a 4.9 um
+  cap. Copies of the critical-path runs with the decoder edited (kept outside the project; die codes, access time and
+  the smaller differential of the two reads):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Hold and timer
+       - typical
+       - fast (1.32 V)
+       - ff, 85 C, 1.08 V
+       - slow, -40 C
+       - slow, 85 C
+     * - no hold, detector, 5.6 um (before)
+       - 4.99 ns, 53.4 mV
+       - 3.67 ns, 56.1 mV
+       - 5.47 ns, 63.7 mV
+       - 6.57 ns, 54.7 mV
+       - 8.86 ns, 55.8 mV
+     * - one stage, timer on the enable
+       - 5.01 ns, 57.8 mV
+       - 3.68 ns, 62.9 mV
+       - 5.49 ns, 67.4 mV
+       - 6.59 ns, 56.2 mV
+       - 8.88 ns, 58.4 mV
+     * - one stage, detector, 5.2 um
+       - 4.84 ns, 55.6 mV
+       - 3.58 ns, 60.9 mV
+       - 5.29 ns, 64.8 mV
+       - 6.41 ns, 53.9 mV
+       - 8.50 ns, 55.7 mV
+     * - one stage, inverter, 5.8 um
+       - 4.69 ns, 52.9 mV
+       - 3.33 ns, 53.5 mV
+       - 4.97 ns, 59.6 mV
+       - 6.52 ns, 55.5 mV
+       - 8.41 ns, 55.0 mV
+     * - five stages, inverter, 4.8 um
+       - 4.56 ns, 56.1 mV
+       - 3.35 ns, 60.3 mV
+       - 4.86 ns, 58.2 mV
+       - 6.34 ns, 55.1 mV
+       - 7.91 ns, 54.3 mV
+     * - five stages, inverter, 4.9 um (the one tried; critpath, build/h-cp, h-cps85, h-cpf108)
+       - 4.62 ns, 57.5 mV
+       - 3.38 ns, 61.8 mV
+       - 4.92 ns, 59.5 mV
+       - 6.42 ns, 56.3 mV
+       - 8.02 ns, 55.5 mV
+
+  A longer hold bought more differential for its time than a longer timer, and with the detector the fast die could
+  not read within 5 ns at 85 C and 1.08 V without a smaller swing at typical than before.
+- **Block results.** readpath_mismatch (200 samples, drawn leaves): typical 67.3 mV mean and 13.2 mV sigma (mean over
+  sigma 5.1, was 4.2), lowest 27.4 mV (build/rpm-typ-hold in the worktree); fast 61.3 and 11.1 mV, lowest 29.7 mV
+  (build/h-rpm-fast); sf 58.7 and 13.3 mV, lowest 21.7 mV (build/h-rpm-sf); no wrong read in 1200. The smallest
+  nominal swing was 59.1 mV at sf (readpath_mismatch, nominal), which would have tightened the sense_offset row's
+  bound, five sigmas in it, to 11.8 mV. The decoder's read order held at the five corners, with the release between
+  the wordline and SAE, and the fast corner's trim window came back to 0 at 85 C and 1.08 V (trim bench, fast, 6 of
+  the 8 combinations before it was stopped, build/h-trimw).
+- **The model with the hold.** The read-path deck held its bitlines as the decoder did, and the model kept them at
+  ground until the column select, with the select's kick applied there. The deck's high node sags about 0.15 V while
+  the hold drains it and then recovers, and the recovery lifts the low node again through the on pull-up's gate, which
+  the model does not have: its reference bitline stayed at the kicked level (-10.6 mV at SAE, trim_tt) where the
+  deck's came back to +1.0 mV (a copy of the model's read-path run that saved both bitlines), and it read 14 to 17 %
+  high at the trim corners, against 11.0 and 12.5 % at tt and sf before the hold (build/oldtrim in a worktree of the
+  design before). With the low node following the high node, by 0.32 to 0.43 of its movement at the locked corners,
+  from a 0.5 uA probe on a third cell's high node in the boost bench (a 2 uA probe tipped that cell at ss and -40 C),
+  the model read 12.0 to 15.2 % high. The rest came from the deck letting go of the predischarge 0.1 ns before the
+  select, a piece of bitline that the model does not have; with the deck letting go of both together, as the sensecap
+  bench does, the model read 8.6 to 12.2 % high at the five trim corners (build/trim) and 7.5 to 11.4 % at the five
+  locked corners (build/h-model2), against 13.4 % at most now.
+- **Die reads with the hold.** Against the cell's spread and the StrongARM's offset together an access device's
+  differential at SAE was 4.06 sigmas at typical, 3.59 at fast and 3.49 at sf with the hold (3.43 at typical without
+  it), so a die of 512 access devices would read a bit wrong with a chance of about 1, 8 and 12 % (readpath_mismatch
+  figures above with the sense_offset sigmas). One die in a hundred at fast needs about 70 mV at SAE, about 0.2 ns
+  more at 1.32 V and 0.3 ns more at 85 C and 1.08 V with a larger timer cap (critpath copies), where the fast die read
+  in 4.92 ns. Dies 1 and 2 of the whole macro at fast with the hold ran beside a CI run and were stopped unfinished by
+  the bench's 150-minute limit (build/die1-hold); the decoder's new devices come before the array in the netlist, so
+  their draws were not those of the earlier dies. The row stays open (``signoff/pending``, die_reads).
+- **Not landed: the whole macro broke.** In the clean-clone CI run of the design with the hold the address-order
+  pattern at typical stopped with "timestep too small" at 1.324 us (trouble with node vdd), and the patterns at slow,
+  fast, sf and fs had not finished when the bench's 120-minute limit stopped them, after more than 100 CPU-minutes
+  each (the machine also carried the two die runs above for the first 78 minutes). The cause was not found in the time
+  left, so the change was reverted, and the design is that of the sections above. Next: the typical pattern's stop at
+  1.324 us with the hold, and the whole-macro patterns' run time with it.
+- **The trim's tie.** With the hold the model's fast window at 27 C and 1.2 V widened to codes 5 and 6 (code 5 reads
+  in 4.14 ns with a die read yield of 0.995), and the midpoint rounded down gave code 5, which reads in 5.69 ns at 85
+  C and 1.08 V against 4.92 ns for code 6 (critpath, build/h-cpf108c). Taking the upper of two middle codes, for the
+  reason that the trim already takes the lowest code that reads where the edges cross, kept the codes 6, 7, 6, 8 and
+  4. That rule went out with the revert: the model's trim rounds down, and its fast window is 6 to 6 without the
+  hold.
+
 Clean-clone CI with the model, the trim and the flow
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``.ci/run`` on a clean clone with an empty HOME (8 cores), after the StrongARM's redesign and with the pattern's
-100 ps cap at slow, finished green in 98 minutes wall (1:37:31) and 11.4 CPU-hours (680.6 minutes of user time and
-4.1 of system time in its children), within CI's 120 minutes and just within the 100 that we aim for; its first 18
-minutes ran beside two other simulations. ``make trim`` gave the committed codes again. signoff run hakea: OPEN,
-with only the pending rows failing (28 of 34 items, four faults caught); hakea_column: SIGNOFF PASS. The spec
-stage took 5274 s, set by the patterns at fast and slow, both with the 100 ps cap, and the fault stage 385 s after
-it. The CI run before it, of the same design with 200 ps at slow, failed after 98 minutes (5902 s) because the
-slow pattern stopped in its power-up (Simulation time and transient stops). The run after the review of the built
-macro took 109 minutes (1:48:49, 12.5 CPU-hours), and the one before the review 86 minutes (5157 s, 9.8
-CPU-hours); the load of the machine beside each run differed.
+``.ci/run`` on a clean clone with an empty HOME (8 cores), after the StrongARM's redesign and with the pattern's 100
+ps cap at slow, finished green in 98 minutes wall (1:37:31) and 11.4 CPU-hours (680.6 minutes of user time and 4.1 of
+system time in its children), within CI's 120 minutes and just within the 100 that we aim for; its first 18 minutes
+ran beside two other simulations. ``make trim`` gave the committed codes again. signoff run hakea: OPEN, with only the
+pending rows failing (28 of 34 items, four faults caught); hakea_column: SIGNOFF PASS. The spec stage took 5274 s, set
+by the patterns at fast and slow, both with the 100 ps cap, and the fault stage 385 s after it. The CI run before it,
+of the same design with 200 ps at slow, failed after 98 minutes (5902 s) because the slow pattern stopped in its
+power-up (Simulation time and transient stops). The run after the review of the built macro took 109 minutes (1:48:49,
+12.5 CPU-hours), and the one before the review 86 minutes (5157 s, 9.8 CPU-hours); the load of the machine beside each
+run differed. On the CI machine this design took 91 minutes (5477 s) once, and the next run, with changes to the
+documents alone, had not finished when CI's 120 minutes ran out, so the time moves with the machine by more than a
+quarter. By their run times the five patterns take about half of the CPU time, and the levers tried against them are
+under Simulation time and transient stops. A clean-clone run of the same design on this machine on 28 December, with
+nothing else running, did not finish: ``make trim`` took 10 minutes, and the five patterns were stopped by the bench's
+120-minute limit after 119 CPU-minutes each. A Newton iteration of the pattern took 57.6 ms in the charge-tolerance
+copies of that morning (3342 s for 58,034), against 39.3 ms in the earlier lever table (2563 s for 65,218) at a
+similar load, so the machine itself ran about 1.5 times slower than before. CI does not fit its time until the
+whole-macro decks cost less (``signoff/pending``, ci_time).
 
 - **The trim's codes cost read margin at typical and fs.** With the codes of ``make trim`` (6, 7, 6, 8, 4) the read
   margin's sigma over mean is 0.195 at typical, 0.153 at fast and 0.451 at fs in the CI run above (read_margin, 200

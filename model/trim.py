@@ -41,6 +41,18 @@ def read_codes(path):
     return table
 
 
+def replace_if_changed(path, text):
+    """Write a generated file only when its text changes, and then in one step.
+
+    CI runs the trim beside the signoff run, whose decks read benches/trim_code.inc while it runs.
+    """
+    if path.is_file() and path.read_text() == text:
+        return
+    scratch = path.with_name(path.name + ".new")
+    scratch.write_text(text)
+    os.replace(scratch, path)
+
+
 def write(runs):
     runs = Path(runs)
     tables, choices = {}, {}
@@ -74,8 +86,8 @@ def write(runs):
             table.append(f"{process},{row['code']},{row['vwl_mv']:.2f},{row['t_access_ns']:.4f},"
                          f"{row['read_fail_per_bit']:.4e},{row['flip_per_bit']:.4e},{row['die_yield']:.6f},"
                          f"{int(row['code'] == choices[process][2])}")
-    (ROOT / "benches" / "trim_code.inc").write_text("\n".join(lines) + "\n")
-    (ROOT / "tables" / "trim.csv").write_text("\n".join(table) + "\n")
+    replace_if_changed(ROOT / "benches" / "trim_code.inc", "\n".join(lines) + "\n")
+    replace_if_changed(ROOT / "tables" / "trim.csv", "\n".join(table) + "\n")
     for process in PROCESSES:
         print(f"{process}: code {choices[process][2]}")
     return 0
@@ -98,6 +110,26 @@ def critical_path(setting, code):
     return access <= ACCESS_LIMIT_NS and errors == 0 and flips == 0
 
 
+def code_margin(code, reads, keeps):
+    """Codes between the die's code and the nearer edge of the window, negative outside it.
+
+    reads(code) is the critical path within the access time (half a minute a code), keeps(code) the
+    static margin (seconds); both are taken as contiguous from the die's code outward.
+    """
+    if reads(code) and keeps(code):
+        # the nearer edge sets the margin, so the walk goes out one code a side at a time and stops at the
+        # first failure, the static margin before the critical path
+        margin = 0
+        while (code + margin < 15 and keeps(code + margin + 1)
+               and code - margin > 0 and reads(code - margin - 1)):
+            margin += 1
+        return margin
+    if not reads(code):
+        # the window, if any, lies above: the first code that reads
+        return code - next((candidate for candidate in range(code + 1, 16) if reads(candidate)), 16)
+    return next((candidate for candidate in range(code - 1, -1, -1) if keeps(candidate)), -1) - code
+
+
 def window_bench():
     setting = spice.Setting()
     code = core.die_codes()[setting.proc]
@@ -114,26 +146,8 @@ def window_bench():
             intact[candidate] = blocks.static_margin(setting, levels[candidate], f"margin_{candidate}") > 0
         return intact[candidate]
 
-    if reads(code) and keeps(code):
-        lowest = code
-        while lowest > 0 and reads(lowest - 1):
-            lowest -= 1
-        highest = code
-        while highest < 15 and keeps(highest + 1):
-            highest += 1
-        margin = min(code - lowest, highest - code)
-    elif not reads(code):
-        # the window, if any, lies above: the first code that reads
-        above = next((candidate for candidate in range(code + 1, 16) if reads(candidate)), 16)
-        margin = code - above
-        lowest, highest = above, above if above < 16 and keeps(above) else -1
-    else:
-        below = next((candidate for candidate in range(code - 1, -1, -1) if keeps(candidate)), -1)
-        margin = below - code
-        lowest, highest = below, below if below >= 0 and reads(below) else -1
+    margin = code_margin(code, reads, keeps)
     print(f"model_code = {code}")
-    print(f"window_low = {lowest}")
-    print(f"window_high = {highest}")
     print(f"critpath_runs = {len(fast)}")
     print(f"code_margin = {margin}")
     return 0

@@ -5,6 +5,15 @@ import tempfile
 from pathlib import Path
 
 
+def raises(error, function, *arguments):
+    """Fail unless the call raises the given error."""
+    try:
+        function(*arguments)
+    except error:
+        return
+    raise AssertionError(f"{function.__name__} accepted {arguments}")
+
+
 def run(namespace):
     failures = 0
     for name, test in sorted(namespace.items()):

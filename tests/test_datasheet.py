@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "tests"))
 import datasheet  # noqa: E402
 import harness  # noqa: E402
-from test_plots import CASES, CORNERS, edited, expect_error, signoff_copy  # noqa: E402
+from test_plots import CASES, CORNERS, edited, signoff_copy  # noqa: E402
 
 SheetError = datasheet.SheetError
 PICTURES = ["wordline_level.png", "read_window_typical.png", "read_window_slow.png", "bitline.png",
@@ -66,7 +66,7 @@ def test_places_of_figures():
     assert where[1] == (("temp", "85"), ("vdd", "1.32"), ("vret", "0.75"))
     assert datasheet.condition_text(where[1], None) == "85 C, VDD 1.32 V, VRET 0.75 V"
     for garbled in ("fast", "slow temp", "slow sample", "slow, mean of samples", ""):
-        expect_error(SheetError, datasheet.parse_where, garbled, CORNERS)
+        harness.raises(SheetError, datasheet.parse_where, garbled, CORNERS)
 
 
 def test_rows_by_corner_with_worst_sample_and_source():
@@ -91,8 +91,8 @@ def test_rows_by_corner_with_worst_sample_and_source():
 
 
 def test_judgement_against_signoff_disagreeing_fails():
-    expect_error(SheetError, judged, {"retention_leakage": "fail"})
-    expect_error(SheetError, judged, {"hold_low_node": "pass"})
+    harness.raises(SheetError, judged, {"retention_leakage": "fail"})
+    harness.raises(SheetError, judged, {"hold_low_node": "pass"})
 
 
 # INPUTS
@@ -109,22 +109,22 @@ def test_garbled_values_fail(tmp_path):
         except SheetError:
             continue
         raise AssertionError(f"values.csv with {new!r} for {old!r} was accepted")
-    expect_error(SheetError, datasheet.read_values, tmp_path / "absent.csv")
+    harness.raises(SheetError, datasheet.read_values, tmp_path / "absent.csv")
 
 
 def test_values_of_an_unknown_row_fail(tmp_path):
     path = tmp_path / "values.csv"
     path.write_text((CASES / "signoff/spec/values.csv").read_text() + "sense_node_cap,typical,25.03,fF,schematic\n")
     report = datasheet.read_report(CASES / "signoff/report.json")
-    expect_error(SheetError, datasheet.judge, datasheet.read_config(CASES / "config.toml"), datasheet.read_values(path), report)
+    harness.raises(SheetError, datasheet.judge, datasheet.read_config(CASES / "config.toml"), datasheet.read_values(path), report)
 
 
 def test_report_missing_or_garbled_fails(tmp_path):
-    expect_error(SheetError, datasheet.read_report, tmp_path / "report.json")
+    harness.raises(SheetError, datasheet.read_report, tmp_path / "report.json")
     (tmp_path / "report.json").write_text('{"verdict": "OPEN", "checks": ')
-    expect_error(SheetError, datasheet.read_report, tmp_path / "report.json")
+    harness.raises(SheetError, datasheet.read_report, tmp_path / "report.json")
     (tmp_path / "report.json").write_text(json.dumps({"verdict": "OPEN", "checks": {"lock": {}}}))
-    expect_error(SheetError, datasheet.read_report, tmp_path / "report.json")
+    harness.raises(SheetError, datasheet.read_report, tmp_path / "report.json")
 
 
 def test_report_statuses_and_date(tmp_path):
@@ -146,8 +146,8 @@ def test_pending_reasons_cut_to_the_figure(tmp_path):
     cut = datasheet.short_reason(long)
     assert cut.endswith("then (shortened)") and len(cut) <= datasheet.SHORT_REASON + 12
     (tmp_path / "pending").write_text("hakea:spec:read_access\n")
-    expect_error(SheetError, datasheet.read_pending, tmp_path / "pending")
-    expect_error(SheetError, datasheet.read_pending, tmp_path / "absent")
+    harness.raises(SheetError, datasheet.read_pending, tmp_path / "pending")
+    harness.raises(SheetError, datasheet.read_pending, tmp_path / "absent")
 
 
 def test_readme_opening_pins_and_clock(tmp_path):
@@ -158,9 +158,9 @@ def test_readme_opening_pins_and_clock(tmp_path):
     assert readme["notes"] == ["TRIM must be static while `READY` is high."]
     assert datasheet.clock_mhz(readme["pins"]) == 50.0
     path = edited(tmp_path, CASES / "README.md", "a.md", "## Pins", "## Ports")
-    expect_error(SheetError, datasheet.read_readme, path)
+    harness.raises(SheetError, datasheet.read_readme, path)
     path = edited(tmp_path, CASES / "README.md", "b.md", "50 MHz", "fifty megahertz")
-    expect_error(SheetError, datasheet.clock_mhz, datasheet.read_readme(path)["pins"])
+    harness.raises(SheetError, datasheet.clock_mhz, datasheet.read_readme(path)["pins"])
 
 
 def test_trim_table_codes_and_yield(tmp_path):

@@ -4,17 +4,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tests"))
+from harness import raises, run  # noqa: E402
 from model import core, equations, spice, trim, waveform  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "model"
-
-
-def raises(error, function, *arguments):
-    try:
-        function(*arguments)
-    except error:
-        return
-    raise AssertionError(f"{function.__name__} accepted {arguments}")
 
 
 # WAVEFORMS
@@ -140,6 +134,38 @@ def test_trim_stops_on_a_missing_run_and_writes_nothing(tmp_path):
     assert (ROOT / "benches" / "trim_code.inc").read_text() == before
 
 
+def test_generated_file_rewritten_only_on_change(tmp_path):
+    path = tmp_path / "trim_code.inc"
+    trim.replace_if_changed(path, "one\n")
+    stamp = path.stat().st_mtime_ns
+    trim.replace_if_changed(path, "one\n")
+    assert path.stat().st_mtime_ns == stamp and path.read_text() == "one\n"
+    trim.replace_if_changed(path, "two\n")
+    assert path.read_text() == "two\n" and not (tmp_path / "trim_code.inc.new").exists()
+
+
+def test_trim_window_margin_to_the_nearer_edge():
+    asked = []
+
+    def reads(code):
+        asked.append(code)
+        return 4 <= code
+
+    def keeps(code):
+        return code <= 10
+
+    assert trim.code_margin(6, reads, keeps) == 2
+    assert trim.code_margin(9, reads, keeps) == 1
+    assert trim.code_margin(5, reads, keeps) == 1
+    asked.clear()
+    assert trim.code_margin(8, reads, keeps) == 2 and min(asked) == 6
+    assert trim.code_margin(2, reads, keeps) == -2
+    assert trim.code_margin(13, reads, keeps) == -3
+    assert trim.code_margin(0, lambda code: True, keeps) == 0
+    assert trim.code_margin(15, reads, lambda code: True) == 0
+    assert trim.code_margin(3, lambda code: False, keeps) == -13
+
+
 def test_trim_rejects_a_garbled_table(tmp_path):
     table = tmp_path / "codes.csv"
     table.write_text("code,vwl_mv\n0,400\n")
@@ -147,6 +173,4 @@ def test_trim_rejects_a_garbled_table(tmp_path):
 
 
 if __name__ == "__main__":
-    sys.path.insert(0, str(ROOT / "tests"))
-    from harness import run
     run(globals())
