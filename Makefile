@@ -66,9 +66,9 @@ function: all
 	signoff sim signoff/extra/function.toml pattern_walk --corner typical,slow,fast,sf,fs -j 5 --out build/function
 
 # Outside CI: the whole macro with every device's mismatch drawn, three dies at typical and three at fast,
-# each die's two halves of the words on two threads
+# 70 to 100 minutes a run
 function_mismatch: all
-	signoff sim signoff/extra/mismatch.toml pattern_die -j 4 --out build/function_mismatch
+	signoff sim signoff/extra/mismatch.toml pattern_die -j 6 --out build/function_mismatch
 
 corners: all
 	for corner in $(CORNERS); do signoff sim $(CONFIG) $(BENCHES) --corner $$corner --samples 0 || exit 1; done
@@ -126,7 +126,6 @@ datasheet: plots
 
 check: all
 	python3 tests/test_model.py
-	python3 tests/test_pattern.py
 	python3 tests/test_rnm.py
 	python3 tests/test_kit_rules.py
 	python3 tests/test_window.py

@@ -470,11 +470,10 @@ section, where every sample starts at -1 and a run with an unmeasured sample wit
    * - Deck
      - What it runs
    * - pattern
-     - power-up, then the checkerboard and its inverse written and read back over 16 words in address order,
-       1.52 us, DOUT checked 0.9 of a period after each read. ``benches/pattern.py`` runs the deck for words 0 to
-       15 and for words 16 to 31 (ADDR4 held low or high) side by side, one ngspice thread each, and adds their
-       wrong bits (the function rows in CI); the same as pattern_die with every device's mismatch drawn, the
-       same die in both halves, three dies at typical and three at fast (outside CI, ``make function_mismatch``)
+     - power-up, then the checkerboard and its inverse written and read back over the 32 words in address order,
+       2.8 us, DOUT checked 0.9 of a period after each read (the function rows in CI); the same deck as
+       pattern_die with every device's mismatch drawn, three dies at typical and three at fast (outside CI,
+       ``make function_mismatch``)
    * - pattern_walk
      - power-up, then two passes of the checkerboard and its inverse over the 32 words, 3.1 us. Each pass writes
        every word, reads them back and reads the first eight again. Words go in the order 0 1 3 2 4 5 7 6 (1 0 2 3 5
@@ -494,10 +493,9 @@ section, where every sample starts at -1 and a run with an unmeasured sample wit
      - the mode changes of the design review, outside CI (``make modes``, Failures and fixes, Mode changes)
 
 A step limit of 200 ps carries the power-up and trtol 2 the sense enable at typical, sf and fs; the pattern needed
-100 ps at the fast corner for a sense enable and at the slow corner for the power-up. The halves of the pattern and
-the retention deck are the longest runs of CI. The cost of each lever is in the table under Failures and fixes,
-Simulation time and transient stops, and the time of a whole CI run under Clean-clone CI with the model, the trim and
-the flow.
+100 ps at the fast corner for a sense enable and at the slow corner for the power-up. The pattern is the longest run
+of CI. The cost of each lever is in the table under Failures and fixes, Simulation time and transient stops, and the
+time of a whole CI run under Clean-clone CI with the model, the trim and the flow.
 
 Failures and fixes
 ------------------
@@ -907,17 +905,10 @@ cut's cost, and the 15-minute aim for a whole-macro run is not met.
   the project; CPU seconds of one run): wakeup at slow 1456, retention at fast about 2350, read_power at typical
   1014, access at slow 555 a temperature end, write_storm at fast about 800, trim at slow 1213 for its eight
   combinations, the model at slow 130, ``make trim`` 914 (218 s wall); one sample of read_margin 2.2, hold 0.3,
-  readpath_mismatch 3.2, sense_offset 1.6 and write_margin 9.2 at slow. The changes:
+  readpath_mismatch 3.2, sense_offset 1.6 and write_margin 9.2 at slow. The whole-macro decks take 30 to 40 CPU-seconds
+  a 20 ns cycle whatever the cycle does (the power-up of the pattern at fast: 9,764 Newton iterations in 323 s, alone
+  on the machine), so the five patterns' 700 cycles are most of CI. The changes:
 
-  - The pattern deck takes one half of the words (The design, Whole-macro benches, the supply model and simulation
-    time), so that the two halves of a corner run side by side. Each half is 76 cycles against the 140 of the whole
-    deck, and by the iterations a cycle measured on the walked pattern (970 a power-up cycle, 1,130 a write, 1,490 a
-    read) the two halves cost 1.06 times the whole. At typical both halves read right and took 3999 and 3915 s wall
-    and about 53 CPU-minutes each beside nine to eleven other runs. What the split gives up: ADDR4 does not
-    toggle within a run, and the words of the other half rest as they powered up and are not read, so a write that
-    disturbed a word of the other half would go unseen; a column's writes on its other cells are the row
-    write_storm's (1000 writes into one column at the fast corner). A stuck ADDR2, ADDR3 or ADDR4 went unseen by the
-    whole deck too, because the data repeat every four words.
   - ``make trim_codes`` runs beside ``make check`` in CI, and the trim rewrites ``benches/trim_code.inc`` and
     ``tables/trim.csv`` only where their text changes, in one step, so that the signoff run reads the committed
     codes throughout; the critical-path confirmation at three corners stays in ``make trim`` and out of CI.
@@ -929,6 +920,15 @@ cut's cost, and the 15-minute aim for a whole-macro run is not met.
     write_margin 50 ps (5,104 against 2,377 iterations at sf, flip time within 3 ps); the decoder and supply rows
     held at the five corners with the caps (``signoff sim``). A 100 ps cap on readpath_mismatch gave only 1.2 times
     fewer iterations (1,461 against 1,220 at fast) and was left out.
+
+  Tried and not kept: the pattern in two halves side by side. The deck took 16 words with ADDR4 held (76 cycles
+  against 140), and a command bench ran both halves on one thread each and added their wrong bits. Both halves read
+  right at the five corners (0 bit errors), in 3600 to 4150 s wall and 49 to 58 CPU-minutes a half beside seven to
+  eleven other runs (typical 53, slow 56, fast 58, sf 49, fs 50). By the cycles the halves cost 1.06 times the whole
+  deck (a second power-up), but the ten pattern runs put 13 runs on 8 cores for most of CI, and each half cost 0.7
+  times the whole slow deck's 4798 CPU-seconds of another day, so the CPU that CI is bound by would have grown by
+  more than the longest run shrank. The halves also left each half's words unread in the other run, so a write
+  that disturbed a word of the other half would have gone unseen. The deck stays whole.
 
 Corner crossings
 ~~~~~~~~~~~~~~~~

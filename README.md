@@ -46,7 +46,7 @@ that `make trim` picks on the model at 27 C, 1.2 V and VRET 0.8 V (`benches/trim
 
 | Row | Limit | Where the specification sets it | Met |
 |---|---|---|---|
-| function_typical | 0 bit errors | typical | yes, reads in address order, each half of the words in a run of its own; the walked pattern outside CI (pending, pattern_walk) |
+| function_typical | 0 bit errors | typical | yes, reads in address order; the walked pattern outside CI (pending, pattern_walk) |
 | function_corners | 0 bit errors | every corner | yes, reads in address order; as function_typical |
 | read_access | 5 ns | slow, 1.08 V, -40 and 85 C, extracted periphery | no |
 | read_margin | sigma/mean 0.2 | 200 samples, every corner, die's code | no (slow, fs) |
@@ -86,7 +86,7 @@ machine without make, run `scripts/setup.sh` once by hand. `make check` is the t
 |---|---|
 | `make typ` | the checkerboard and its inverse written and read back on the whole macro at typical, every read flipping every output bit and the first eight words of each pass read twice (pattern_walk through `signoff sim`, in `build/typ`); about 95 minutes on one ngspice thread |
 | `make function` | outside CI: the same at the five corners side by side; the fast corner had not finished after two hours beside other runs |
-| `make function_mismatch` | outside CI: the address-order pattern on the whole macro with every device's mismatch drawn, three dies at typical and three at fast, each die's two halves of the words side by side |
+| `make function_mismatch` | outside CI: the address-order pattern on the whole macro with every device's mismatch drawn, three dies at typical and three at fast, 70 to 100 minutes a run |
 | `make check` | builds the logic netlist and the column layout, runs the scripts' tests and the kit-rule check, and `signoff run` on each configuration in `signoff/` (the test command of CI) |
 | `make corners` | every bench at the five corners, without mismatch |
 | `make mc SEEDS=200` | read margin and hold with mismatch at the five corners |
