@@ -272,6 +272,11 @@ part does not exist yet, and the case stands in ``signoff/pending``.
      - serious
      - Middle-node gate capacitors, a buffered NAND latch, a timer detector tripping near the NMOS threshold.
      - readpath_mismatch and sense_offset, five corners
+   * - S2
+     - SAE fires later at 85 C; the die's code reads past 5 ns at fast, 1.08 V and at slow and fs, 1.32 V.
+     - minor
+     - Open: a smaller timer cap costs swing, a shorter wordline delay the boost's lead.
+     - critpath; trim_window row
 
 The first review found these sound: the wake-up sum, the read power, the isolation gates with RET forcing,
 break-before-make switches with n-wells at VDD, the StrongARM offset for a 2/0.3 pair, the boost switches' leakage and
