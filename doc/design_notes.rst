@@ -1982,8 +1982,9 @@ nothing else running, did not finish: ``make trim`` took 10 minutes, and the fiv
 copies of that morning (3342 s for 58,034), against 39.3 ms in the earlier lever table (2563 s for 65,218) at a
 similar load, so the machine itself ran about 1.5 times slower than before. After the changes under Simulation time
 and transient stops (the pattern whole, ``make trim_codes`` beside the signoff run, step caps on three block decks)
-the CI machine ran the design green in 6348 s (106 minutes), within CI's 120 minutes but past the 100 that we aim for,
-so the row stays open until the whole-macro decks cost less (``signoff/pending``, ci_time).
+the CI machine ran the design green in 6348 s (106 minutes), within CI's 120 minutes but past the 100 that we aim for;
+a clean-clone run here on 29 December with nothing else running was green in 96 minutes (1:35:45, 11.9 CPU-hours, spec
+stage 5403 s). The row stays open until the whole-macro decks cost less (``signoff/pending``, ci_time).
 
 - **The trim's codes cost read margin at typical and fs.** With the codes of ``make trim`` (6, 7, 6, 8, 4) the read
   margin's sigma over mean is 0.195 at typical, 0.153 at fast and 0.451 at fs in the CI run above (read_margin, 200
